@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: sim test check signoff plot twotone-tt clean
+
+sim:
+	signoff sim signoff/isalna.toml rf stab dc startup --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test signoff
+
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+plot:
+	signoff sim signoff/isalna.toml rf --corner tt
+	$(PYTHON) doc/plots/response.py build/signoff/isalna.sim.rf/spec/rf/tt doc/plots/response_tt.png
+
+twotone-tt:
+	signoff sim signoff/isalna.toml twotone_transistor --corner tt
+
+clean:
+	rm -rf build

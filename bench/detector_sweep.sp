@@ -1,0 +1,116 @@
+detector sweep: readings against RF amplitude, settling, supply current
+.include ../ip/detector.spice
+
+.param amp=0 step_amp=0 en={vdd}
+.param sense_dc={0.46*vdd}
+.param f_rf=1.57542e9
+.param t_step={189/f_rf}
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+ven test_en 0 {en}
+
+* RF SOURCE
+* The second sine starts on a whole period, so the sum stays one coherent tone.
+vrf rf_a 0 sin({sense_dc} {amp} {f_rf})
+vstep rf_b rf_a sin(0 {step_amp} {f_rf} {t_step})
+rsrc rf_b sense 20
+
+xdet vdd 0 sense test_en test_out detector
+
+* TESTER LOAD
+rtest test_out 0 10meg
+ctest test_out 0 1p
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+
+* READINGS
+* Vectors die with their plot at each reset, so results are kept in shell variables.
+set amps = ( 0 10 25 40 63 100 140 200 22.5 27.5 36 44 56.7 69.3 126 154 )
+set names = ( 0 10 25 40 63 100 140 200 a b c d e f g h )
+let k = 1
+foreach mv $amps
+  let a = $mv/1000
+  alterparam amp=$&a
+  reset
+  tran 5p 160n 0 5p
+  meas tran reading avg v(test_out) from=130n to=160n
+  let reading_mv = reading*1000
+  set tag = $names[$&k]
+  set r_$tag = "$&reading_mv"
+  meas tran isupply avg i(vdd) from=130n to=160n
+  let isupply_ua = -isupply*1e6
+  set i_$tag = "$&isupply_ua"
+  let k = k + 1
+end
+echo "read_0mv = $r_0"
+echo "read_10mv = $r_10"
+echo "read_25mv = $r_25"
+echo "read_40mv = $r_40"
+echo "read_63mv = $r_63"
+echo "read_100mv = $r_100"
+echo "read_140mv = $r_140"
+echo "read_200mv = $r_200"
+let rise = $r_25 - $r_0
+echo "rise_25mv = $&rise"
+
+* SLOPES
+let s25 = ($r_b - $r_a)/5
+let s40 = ($r_d - $r_c)/8
+let s63 = ($r_f - $r_e)/12.6
+let s140 = ($r_h - $r_g)/28
+let d40 = $r_d - $r_40
+echo "slope_25mv = $&s25"
+echo "slope_40mv = $&s40"
+echo "slope_63mv = $&s63"
+echo "slope_140mv = $&s140"
+echo "delta_40mv_10pct = $&d40"
+
+* SETTLING
+* Steps between 0 and 63 mV, both ways. The last exit from the 1% band is taken.
+set settle_worst = 0
+foreach dir 1 -1
+  if $dir > 0
+    alterparam amp=0
+    alterparam step_amp=0.063
+  else
+    alterparam amp=0.063
+    alterparam step_amp=-0.063
+  end
+  reset
+  tran 5p 320n 0 5p
+  meas tran before avg v(test_out) from=90n to=119n
+  meas tran after avg v(test_out) from=290n to=320n
+  let band = 0.01*abs(after - before)
+  let lower = after - band
+  let upper = after + band
+  let t_low = 0
+  let t_high = 0
+  meas tran t_low when v(test_out)=lower cross=last
+  meas tran t_high when v(test_out)=upper cross=last
+  let t_out = t_low
+  if t_high > t_low
+    let t_out = t_high
+  end
+  let settle = (t_out - 189/1.57542e9)*1e9
+  if settle > $settle_worst
+    set settle_worst = "$&settle"
+  end
+end
+echo "settle_ns = $settle_worst"
+
+* STANDBY CURRENT
+alterparam amp=0
+alterparam step_amp=0
+alterparam en=0
+reset
+tran 50p 100n 0 50p
+meas tran ioff avg i(vdd) from=80n to=100n
+let i_off = -ioff*1e6
+echo "i_test_ua = $i_0"
+echo "i_test_140mv_ua = $i_140"
+echo "i_off_ua = $&i_off"
+.endc
+.end

@@ -1,0 +1,114 @@
+"""The test fixture around isalna_core: ports, board coils, host pins and the tester's voltmeter."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+F0 = 1.57542e9
+Z0 = 50.0
+CODES = range(8)
+
+
+def signoff_files():
+    """The corner header and the cells netlist that signoff writes for a command bench."""
+    files = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            sys.exit(f"{name} is not set to a file: run this bench through signoff")
+        files.append(Path(path))
+    return files
+
+
+def work_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner_temperature(header):
+    for line in header.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            return float(words[1])
+    sys.exit(f"{header} sets no .temp")
+
+
+def deck(title, code=3, test=0, amplitude=0.0, tones=(F0,)):
+    header, netlist = signoff_files()
+    # ngspice takes a resistor's own temp= as an offset from tnom, so the 290 K source is set by dtemp.
+    source_dtemp = 16.85 - corner_temperature(header)
+    nodes = [f"e1_tones"] + [f"e1_tone{index}" for index in range(1, len(tones))] + ["0"]
+    tone_sources = "\n".join(f"v1_tone{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {{amplitude}} {frequency:.8g})"
+                              for index, frequency in enumerate(tones))
+    return f"""* {title}
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/ip/isalna_core.spice"
+.include "{ROOT}/board/coils.spice"
+.include "{ROOT}/board/wires.spice"
+
+.param code={code} test={test} amplitude={amplitude}
+.param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
+
+* SUPPLY
+vdd vdd 0 {{vdd}}
+
+* PORT 1, SOURCE AT 290 K
+v1 e1 e1_tones dc 0 ac 1
+{tone_sources}
+r1 e1 p1 {Z0} dtemp={source_dtemp:.6g}
+xlg p1 rf_in coil_lg
+
+* PORT 2, NOISELESS LOAD
+v2 e2 0 dc 0 ac 0
+r2 p2 e2 {Z0} noisy=0
+
+* BOARD COILS
+xls ls 0 coil_ls
+xld vdd tank coil_ld
+
+* HOST PINS THROUGH 1 KOHM
+vtrim0 trim0_host 0 {{vdd*bit0}}
+rtrim0 trim0_host trim0 1k
+vtrim1 trim1_host 0 {{vdd*bit1}}
+rtrim1 trim1_host trim1 1k
+vtrim2 trim2_host 0 {{vdd*bit2}}
+rtrim2 trim2_host trim2 1k
+vtest test_host 0 {{vdd*test}}
+rtest test_host test_en 1k
+
+* TESTER VOLTMETER
+rmeter test_out 0 10meg
+cmeter test_out 0 1p
+
+xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 test_en test_out isalna_core
+.end
+"""
+
+
+def set_state(session, code, test=0):
+    """Host pins for a bank code and the test mode. reset re-reads the deck with the new parameters."""
+    session.cmd(f"alterparam code={code}")
+    session.cmd(f"alterparam test={test}")
+    session.cmd("reset")
+
+
+def drive(session, port):
+    """Put the 1 V AC EMF on one port, the other port's source at zero."""
+    session.cmd(f"alter v1 acmag={int(port == 1)}")
+    session.cmd(f"alter v2 acmag={int(port == 2)}")
+
+
+def sparameters(session, sweep):
+    from isalna import measure
+
+    ports = {}
+    for port in (1, 2):
+        drive(session, port)
+        session.run(f"ac {sweep}")
+        ports[port] = session.vector("v(p1)"), session.vector("v(p2)")
+    freq = session.vector("frequency").real
+    drive(session, 1)
+    return measure.two_port(freq, *ports[1], *ports[2], z0=Z0)

@@ -1,0 +1,92 @@
+"""rf bench: trim with the detector, then S-parameters, noise and CW gain on the chosen code."""
+
+import numpy as np
+
+from bench import fixture
+from isalna import measure, trim
+from isalna.spice import Session
+
+F0 = fixture.F0
+BAND = (1.565e9, 1.586e9)
+SWEEP = "lin 801 1.2g 2.0g"
+P_IN_DBM = -30.0
+
+
+def tone_run(session, stop):
+    session.run(f"tran 5p {stop:.4g} 0 10p")
+    return session.vector("time")
+
+
+def main():
+    folder = fixture.work_folder()
+    emf = measure.available_emf_amplitude(P_IN_DBM, fixture.Z0)
+    path = folder / "rf.sp"
+    path.write_text(fixture.deck("isalna rf bench", amplitude=emf))
+    session = Session()
+    session.source(path)
+    session.cmd("save v(p1) v(p2) v(test_out)")
+
+    # TRIM SEARCH
+    window = trim.STEP_SECONDS
+
+    def read(code):
+        fixture.set_state(session, code, test=1)
+        time = tone_run(session, window)
+        level = session.vector("v(test_out)")
+        tail = time >= window - trim.AVERAGE_SECONDS
+        return float(np.trapezoid(level[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+
+    code, readings = trim.search(read, fixture.CODES)
+    contrast = trim.contrast(readings, code)
+
+    # CW GAIN, TEST MODE OFF
+    fixture.set_state(session, code, test=0)
+    time = tone_run(session, 40e-9)
+    cw_gain = measure.cw_gain_db(time, session.vector("v(p2)"), F0, emf, t_start=20e-9)
+
+    # S-PARAMETERS FROM EACH PORT
+    network = fixture.sparameters(session, SWEEP)
+    freq = network.f
+    network.write_touchstone(str(folder / "chosen_code"))
+
+    # NOISE, AT F0 AND OVER THE PLOT RANGE
+    # ngspice refuses .noise under a save list, so the list is opened up first.
+    session.cmd("save all")
+    session.run(f"noise v(p2) v1 lin 3 {F0 - 1e6:.8g} {F0 + 1e6:.8g}")
+    input_noise = session.vector("inoise_spectrum").real ** 2
+    nf = measure.noise_figure_db(measure.value_at(session.vector("frequency").real, input_noise, F0), rs=fixture.Z0)
+    session.run("noise v(p2) v1 lin 81 1.2g 2.0g")
+    noise_freq = session.vector("frequency").real
+    np.savetxt(folder / "noise_figure.txt", np.column_stack([noise_freq, measure.noise_figure_db(session.vector("inoise_spectrum").real ** 2, rs=fixture.Z0)]),
+               header="frequency_hz nf_db")
+
+    s21 = measure.db(network.s[:, 1, 0])
+    s21_f0 = measure.value_at(freq, s21, F0)
+    s11_max, _ = measure.band_max(freq, measure.db(network.s[:, 0, 0]), *BAND)
+    s22_max, _ = measure.band_max(freq, measure.db(network.s[:, 1, 1]), *BAND)
+    f_peak = measure.peak_frequency(freq, np.abs(network.s[:, 1, 0]))
+    peak_error, peak_signed = measure.peak_error_pct(f_peak, F0)
+
+    # BEST CODE BY S21 AT F0
+    gains = []
+    for other in fixture.CODES:
+        fixture.set_state(session, other, test=0)
+        fixture.drive(session, 1)
+        session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+        gains.append(float(measure.db(2 * session.vector("v(p2)")[0])))
+    best = measure.best_index(gains)
+
+    figures = {
+        "cw_gain_db": cw_gain, "s21_db": s21_f0, "gain_gap_db": abs(cw_gain - s21_f0), "nf_db": nf, "s11_max_db": s11_max, "s22_max_db": s22_max,
+        "peak_error_pct": peak_error, "peak_signed_pct": peak_signed, "peak_ghz": f_peak / 1e9,
+        "code_error_steps": measure.code_error_steps(code, best), "code": code, "best_code": best,
+        "reading_contrast_mv": 1e3 * contrast,
+    }
+    figures |= {f"reading{index}_mv": 1e3 * value for index, value in enumerate(readings)}
+    figures |= {f"s21_code{index}_db": value for index, value in enumerate(gains)}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,5 @@
+‰PNG
+
+%%% not a deck
+@@@ 0xdeadbeef ;;
+.end

@@ -2,10 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: sim test check signoff plot twotone-tt clean
+.PHONY: sim test check signoff plot twotone-tt detector-sweep clean
 
 sim:
-	signoff sim signoff/isalna.toml rf stab dc startup --corner tt
+	signoff sim signoff/isalna.toml rf stab dc startup --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +21,9 @@ plot:
 
 twotone-tt:
 	signoff sim signoff/isalna.toml twotone_transistor --corner tt
+
+detector-sweep:
+	signoff sim signoff/isalna.toml detector_sweep --corner slow_cold,fast_hot
 
 clean:
 	rm -rf build

@@ -35,12 +35,17 @@ foreach mv $amps
   let a = $mv/1000
   alterparam amp=$&a
   reset
-  tran 5p 160n 0 5p
-  meas tran reading avg v(test_out) from=130n to=160n
+  tran 5p 200n 0 5p
+  meas tran reading avg v(test_out) from=170n to=200n
   let reading_mv = reading*1000
   set tag = $names[$&k]
   set r_$tag = "$&reading_mv"
-  meas tran isupply avg i(vdd) from=130n to=160n
+  if $mv = 63
+    meas tran ripple pp v(test_out) from=170n to=200n
+    let ripple_db = 20*log10(ripple/2/a)
+    set ripple_63 = "$&ripple_db"
+  end
+  meas tran isupply avg i(vdd) from=170n to=200n
   let isupply_ua = -isupply*1e6
   set i_$tag = "$&isupply_ua"
   let k = k + 1
@@ -67,10 +72,13 @@ echo "slope_40mv = $&s40"
 echo "slope_63mv = $&s63"
 echo "slope_140mv = $&s140"
 echo "delta_40mv_10pct = $&d40"
+echo "ripple_63mv_db = $ripple_63"
 
 * SETTLING
-* Steps between 0 and 63 mV, both ways. The last exit from the 1% band is taken.
+* Steps between 0 and 63 mV, both ways. Settling ends at the last sample outside the 1% band.
+* The filter time constant is taken from the up step, between 30% and 3% left to go.
 set settle_worst = 0
+set tau = 0
 foreach dir 1 -1
   if $dir > 0
     alterparam amp=0
@@ -83,23 +91,24 @@ foreach dir 1 -1
   tran 5p 320n 0 5p
   meas tran before avg v(test_out) from=90n to=119n
   meas tran after avg v(test_out) from=290n to=320n
-  let band = 0.01*abs(after - before)
-  let lower = after - band
-  let upper = after + band
-  let t_low = 0
-  let t_high = 0
-  meas tran t_low when v(test_out)=lower cross=last
-  meas tran t_high when v(test_out)=upper cross=last
-  let t_out = t_low
-  if t_high > t_low
-    let t_out = t_high
-  end
+  let step_size = abs(after - before)
+  let left = abs(v(test_out) - after)
+  let t_out = vecmax((left gt 0.01*step_size)*time)
   let settle = (t_out - 189/1.57542e9)*1e9
+  if $dir > 0
+    let t_30 = vecmax((left gt 0.3*step_size)*time)
+    let t_3 = vecmax((left gt 0.03*step_size)*time)
+    let tau_ns = (t_3 - t_30)/ln(10)*1e9
+    set tau = "$&tau_ns"
+  end
   if settle > $settle_worst
     set settle_worst = "$&settle"
   end
 end
+let limit = 5*$tau + 20
+echo "tau_ns = $tau"
 echo "settle_ns = $settle_worst"
+echo "settle_limit_ns = $&limit"
 
 * STANDBY CURRENT
 alterparam amp=0

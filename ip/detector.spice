@@ -1,37 +1,61 @@
 .subckt detector vdd vss sense test_en test_out
 
 * ENABLE INVERTER
-xinvn en_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinvp en_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn en_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives switch gates only
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvp en_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BIAS REPLICA
-xpen ref_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrref ref_top bias vss rppd w=0.5u l=145u b=0
-xmb bias bias vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xcb bias vss cap_cmim w=18u l=18u
-xpd bias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpen ref_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 25 mV drop at tt
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrref ref_top bias vss rppd w=0.5u l=120u b=0 ; 62k, about 12 uA at tt
+xmb bias bias src_bias vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of xmd
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xrsb src_bias vss vss rppd w=0.5u l=5u b=0 ; 2.6k, same as xrsd
+xcb bias vss cap_cmim w=18u l=18u ; 0.49p, holds bias against RF through xrbias
+xpd bias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; keeps xmd off in standby
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RF TAP
-xcdet sense gate cap_cmim w=9.6u l=9.6u
-xrbias bias gate vss rppd w=0.5u l=58u b=0
+xcdet sense gate cap_cmim w=9.6u l=9.6u ; 140f, 0.88 of the sense swing reaches the gate
+xrbias bias gate vss rppd w=0.5u l=58u b=0 ; 30k, 40x the reactance of xcdet
 
 * DETECTOR
-xmd mirror gate vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmp1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp2 filt mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpu mirror test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The RF sees a grounded source through xcsd, the rectified current sees xrsd.
+* The DC feedback keeps the response near linear at large amplitude.
+xmd mirror gate src_det vss sg13_lv_nmos w=16u l=0.13u ng=4 ; near weak inversion at 12 uA, short L for speed
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xrsd src_det vss vss rppd w=0.5u l=5u b=0 ; 2.6k degeneration
+xcsd src_det vss cap_cmim w=32u l=32u ; 1.5p, 70 ohm at 1.575 GHz
+xmp1 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; long L for matching to xmp2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmp2 filt mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpu mirror test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; mirror off in standby
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OFFSET REMOVAL
+* Sinks most of the quiescent mirror current, so the filter node keeps its range for the signal.
+xmsub filt bias src_sub vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of xmb
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xrss src_sub vss vss rppd w=0.5u l=5u b=0 ; same as xrsb
 
 * FILTER
-xrl filt vss vss rppd w=1u l=85u b=0
-xcf filt vss cap_cmim w=22u l=22u
+xrl filt vss vss rppd w=1u l=170u b=0 ; 44k
+xcf filt vss cap_cmim w=18.6u l=18.6u ; 0.52p, sets 15 ns with xrl and the ro of xmp2 and xmsub
 
 * OUTPUT FOLLOWER
-xsw load_top en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrsf load_top buf vss rppd w=0.5u l=40u b=0
-xsf vss filt buf buf sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* The load current follows the detector current, so the follower shift adds to the reading.
+xmp3 buf mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 with xmp1
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsf vss filt buf buf sg13_lv_pmos w=16u l=0.2u ng=4 ; own well, wide for low Vsg and headroom
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * TEST GATE
-xtn test_out test_en buf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtp test_out en_b buf vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtn test_out test_en buf vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 4k at slow_cold into the 1p tester load
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtp test_out en_b buf vdd sg13_lv_pmos w=8u l=0.13u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 .ends detector

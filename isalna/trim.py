@@ -2,7 +2,7 @@ import math
 import numbers
 
 # TESTER TIMING
-FILTER_TAU_SECONDS = 15e-9                      # detector RC filter
+FILTER_TAU_SECONDS = 20e-9                      # detector filter, slowest corner
 STEP_SECONDS = 5 * FILTER_TAU_SECONDS + 20e-9   # dwell on each code before the reading
 AVERAGE_SECONDS = 10e-9                         # voltmeter aperture at the end of the dwell
 

@@ -20,7 +20,7 @@ The loop itself holds gm·R of the replica within -4 % and +3 %. The rest comes 
 
 ## What we tried
 
-- We swept the core unit width (0.5, 1 and 2 um), and K (4 and 8). The core gm·R moved by 3 % at most and the replica error did not change.
+- We swept the core unit width (0.5, 1 and 2 um) and K (4 and 8). The core gm·R moved by 3 % at most and the replica error did not change.
 - We did not add a level shift under the diode connection to lift the replica drain. It does not fit at 1.08 V, where the PMOS feed would need more than the supply.
 
 ## Status

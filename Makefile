@@ -13,6 +13,7 @@ test:
 check: test signoff
 
 signoff:
+	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 plot:

@@ -44,7 +44,7 @@ The plot is drawn by doc/plots/response.py from the tt folder of the same run.
 
 ## Run time
 
-One rf run at tt (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`) takes 71 s on one core. The whole `signoff run signoff/isalna.toml` takes 3 min 10 s on 8 cores. CI_TIME
+One rf run at tt (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`) takes 71 s on one core. The whole `signoff run signoff/isalna.toml` takes 3 min 10 s on 8 cores. A whole CI run (`.ci/run` on a clean clone with an empty HOME: installs, tests and the sign-off run) took 2 min 57 s on 8 cores, and ended SIGNOFF OPEN with iip3 and model_s21 open as not built.
 
 ## Pins of isalna_core
 

@@ -17,7 +17,7 @@ signoff:
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 plot:
-	signoff sim signoff/isalna.toml rf --corner tt
+	signoff sim signoff/isalna.toml rf --corner tt --samples 0
 	$(PYTHON) doc/plots/response.py build/signoff/isalna.sim.rf/spec/rf/tt doc/plots/response_tt.png
 
 twotone-tt:

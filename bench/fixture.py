@@ -112,3 +112,16 @@ def sparameters(session, sweep):
     freq = session.vector("frequency").real
     drive(session, 1)
     return measure.two_port(freq, *ports[1], *ports[2], z0=Z0)
+
+
+def s21_by_code(session):
+    """S21 at f0 in dB for every code, test mode off, and the best code (the first on a tie)."""
+    from isalna import measure
+
+    gains = []
+    for code in CODES:
+        set_state(session, code)
+        drive(session, 1)
+        session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+        gains.append(float(measure.db(2 * session.vector("v(p2)")[0])))
+    return measure.best_index(gains), gains

@@ -68,13 +68,7 @@ def main():
     peak_error, peak_signed = measure.peak_error_pct(f_peak, F0)
 
     # BEST CODE BY S21 AT F0
-    gains = []
-    for other in fixture.CODES:
-        fixture.set_state(session, other, test=0)
-        fixture.drive(session, 1)
-        session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
-        gains.append(float(measure.db(2 * session.vector("v(p2)")[0])))
-    best = measure.best_index(gains)
+    best, gains = fixture.s21_by_code(session)
 
     figures = {
         "cw_gain_db": cw_gain, "s21_db": s21_f0, "gain_gap_db": abs(cw_gain - s21_f0), "nf_db": nf, "s11_max_db": s11_max, "s22_max_db": s22_max,

@@ -10,23 +10,13 @@ SETTLE_SECONDS = 30e-9
 COMMON_PERIOD = 500e-9   # 1 / (f2 - f1)
 
 
-def best_code(session):
-    gains = []
-    for code in fixture.CODES:
-        fixture.set_state(session, code)
-        fixture.drive(session, 1)
-        session.run(f"ac lin 1 {fixture.F0:.8g} {fixture.F0:.8g}")
-        gains.append(float(measure.db(2 * session.vector("v(p2)")[0])))
-    return measure.best_index(gains), gains
-
-
 def main():
     emf = measure.available_emf_amplitude(P_TONE_DBM, fixture.Z0)
     path = fixture.work_folder() / "twotone.sp"
     path.write_text(fixture.deck("isalna two-tone bench", amplitude=emf, tones=TONES))
     session = Session()
     session.source(path)
-    code, gains = best_code(session)
+    code, gains = fixture.s21_by_code(session)
 
     fixture.set_state(session, code)
     session.cmd("save v(p2)")

@@ -4,7 +4,7 @@
 
 * FOLLOWER
 * The gate sits on the tank at vdd, so the source settles near vdd - Vgs3 and leaves M4 its headroom.
-xm3 vdd tank fo vss sg13_lv_nmos w=120u l=0.13u ng=30
+xm3 vdd tank fo vss sg13_lv_nmos w=120u l=0.13u ng=30 rfmode=1
 + as=24p ad=22.8p ps=140u pd=131.4u                  ; gm3 + gmb3 near 29 mS at 2.5 mA, Zout about 35 ohm
 
 * CURRENT SINK

@@ -1,8 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
+export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: setup sim test check signoff plot twotone-tt detector-sweep clean
+.PHONY: setup layout lub lub-kit sim test check signoff plot twotone-tt detector-sweep crossings clean
 
 # PYTHON PACKAGES
 # A stamp under build/ marks a machine whose Python already imports every package of requirements.txt.
@@ -15,15 +18,34 @@ build/requirements.stamp: requirements.txt
 	@$(PYTHON) -c "import numpy, skrf, pytest, matplotlib"
 	@touch $@
 
+# LAYOUT
+# Magic runs in an empty folder, so no stale .mag file is drawn over.
+layout: build/gds/isalna_core.gds
+
+build/gds/isalna_core.gds: layout/isalna_core.tcl
+	rm -rf build/layout && mkdir -p build/layout build/gds
+	cd build/layout && $(MAGIC) ../../layout/isalna_core.tcl > magic.log 2>&1
+	@grep -q "^isalna_core written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	mv build/layout/isalna_core.gds $@
+
+lub: layout
+	$(KLAYOUT_PYTHON) layout/check_lub.py build/gds/isalna_core.gds isalna_core
+
+# Outside CI: the kit's LU.b, as signoff runs it, on an N+ strip tied at one end only
+lub-kit:
+	mkdir -p build/lub
+	$(KLAYOUT_PYTHON) tests/cases/lub_two_shapes.py build/lub/lub_two_shapes.gds
+	signoff run tests/cases/lub_two_shapes.toml --only drc
+
 sim: setup
 	signoff sim signoff/isalna.toml rf stab dc startup --corner tt --samples 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+check: test lub signoff
 
-signoff: setup
+signoff: setup layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
@@ -36,6 +58,12 @@ twotone-tt: setup
 
 detector-sweep: setup
 	signoff sim signoff/isalna.toml detector_sweep --corner slow_cold,fast_hot
+
+CROSSINGS := ff_low_hot_bcs,ss_low_cold_bcs,ff_high_cold_wcs,ss_high_hot_wcs
+
+crossings: setup
+	signoff sim crossings/isalna.toml bias_block detector_sweep rf stab dc startup \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

@@ -21,12 +21,19 @@ xdut supply 0 rf_in ls tank rf_out trim0 trim1 trim2 test_en test_out isalna_cor
 .ends board
 
 * SUPPLY RAMPS FROM 0 V
-vramp supply_ramp 0 pwl(0 0 1u {vdd})
-xramp supply_ramp board
 vfast supply_fast 0 pwl(0 0 10n {vdd})
 xfast supply_fast board
+vramp supply_ramp 0 pwl(0 0 1u {vdd})
+xramp supply_ramp board
 vslow supply_slow 0 pwl(0 0 100u {vdd})
 xslow supply_slow board
+vcreep supply_creep 0 pwl(0 0 10m {vdd})
+xcreep supply_creep board
+
+* BROWN-OUT
+* Up in 10 ns, down to 0.4 V for 30 us from 1 ms, back up over 2 ms.
+vbrown supply_brown 0 pwl(0 0 10n {vdd} 1m {vdd} 1.001m 0.4 1.031m 0.4 3.031m {vdd})
+xbrown supply_brown board
 
 * FORCED-ON REFERENCE
 * A DC supply never fires the start-up, so a 50 uA pull on the mirror gate during the first
@@ -37,18 +44,41 @@ ikick xforced.xdut.xbias.pgate 0 pulse(0 50u 0 1n 1n 10n 1)
 
 .control
 set num_threads=1
-tran 5n 104u
-meas tran ramp find i(v.xramp.vcascode) at=103.9u
-meas tran fast find i(v.xfast.vcascode) at=103.9u
-meas tran slow find i(v.xslow.vcascode) at=103.9u
-meas tran forced find i(v.xforced.vcascode) at=103.9u
-let ratio_ramp = ramp/forced
-let ratio_fast = fast/forced
-let ratio_slow = slow/forced
+save i(v.xfast.vcascode) i(v.xramp.vcascode) i(v.xslow.vcascode) i(v.xcreep.vcascode) i(v.xbrown.vcascode) i(v.xforced.vcascode)
+tran 10n 10.4m 0 2u
+meas tran forced find i(v.xforced.vcascode) at=10.39m
 let cascode_ma = forced*1e3
-echo "current_ratio = $&ratio_ramp"
-echo "current_ratio = $&ratio_fast"
-echo "current_ratio = $&ratio_slow"
 echo "i_cascode_forced_ma = $&cascode_ma"
+meas tran fast find i(v.xfast.vcascode) at=10.39m
+let ratio_fast = fast/forced
+echo "current_ratio_fast = $&ratio_fast"
+meas tran ramp find i(v.xramp.vcascode) at=10.39m
+let ratio_ramp = ramp/forced
+echo "current_ratio_ramp = $&ratio_ramp"
+meas tran slow find i(v.xslow.vcascode) at=10.39m
+let ratio_slow = slow/forced
+echo "current_ratio_slow = $&ratio_slow"
+meas tran creep find i(v.xcreep.vcascode) at=10.39m
+let ratio_creep = creep/forced
+echo "current_ratio_creep = $&ratio_creep"
+meas tran brown find i(v.xbrown.vcascode) at=10.39m
+let ratio_brown = brown/forced
+echo "current_ratio_brown = $&ratio_brown"
+
+* The row takes the ratio furthest from 1.
+let current_ratio = ratio_fast
+if abs(ratio_ramp - 1) > abs(current_ratio - 1)
+  let current_ratio = ratio_ramp
+end
+if abs(ratio_slow - 1) > abs(current_ratio - 1)
+  let current_ratio = ratio_slow
+end
+if abs(ratio_creep - 1) > abs(current_ratio - 1)
+  let current_ratio = ratio_creep
+end
+if abs(ratio_brown - 1) > abs(current_ratio - 1)
+  let current_ratio = ratio_brown
+end
+echo "current_ratio = $&current_ratio"
 .endc
 .end

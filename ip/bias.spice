@@ -1,23 +1,23 @@
 .subckt bias vdd vss vg1 vg4
 
 * CONSTANT-GM CORE
-xunit unit_drain ngate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; M1 length, near M1 current density
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwide wide_drain ngate degen vss sg13_lv_nmos w=4u l=0.13u ng=4 ; K=4, four unit fingers
+xunit unit_drain ngate vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; M1 length, four 1 um fingers for Vt matching at 35.6 uA
 + as=1.06p ad=0.76p ps=8.12u pd=5.52u
-xdegen degen vss vss rppd w=1u l=19.8u b=0 ; 5.2k, trimmed for 2.0 mA in M1
+xwide wide_drain ngate degen vss sg13_lv_nmos w=16u l=0.13u ng=16 ; K=4, sixteen unit fingers
++ as=3.34p ad=3.04p ps=24.68u pd=22.08u
+xdegen degen vss vss rppd w=4u l=32u b=0 ; 8 squares, trimmed for 2.0 mA in M1
 
 * core cascodes
-xcasc_unit ngate cascode_bias unit_drain vss sg13_lv_nmos w=8u l=0.5u ng=2 ; weak inversion, low Vdsat
-+ as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xcasc_wide pgate cascode_bias wide_drain vss sg13_lv_nmos w=16u l=0.5u ng=4 ; double width, gives xwide 35 mV more Vds
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xcasc_unit ngate cascode_bias unit_drain vss sg13_lv_nmos w=32u l=0.5u ng=8 ; weak inversion, low Vdsat
++ as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xcasc_wide pgate cascode_bias wide_drain vss sg13_lv_nmos w=64u l=0.5u ng=16 ; double width, gives xwide 35 mV more Vds
++ as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * PMOS mirror, 12u/2u fingers of 8.9 uA
-xpdiode pgate pgate vdd vdd sg13_lv_pmos w=24u l=2u ng=2 ; L=2u so the ratio barely moves with vdd
-+ as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xpunit ngate pgate vdd vdd sg13_lv_pmos w=24u l=2u ng=2 ; 1:1 with xpdiode
-+ as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xpdiode pgate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ; L=2u so the ratio barely moves with vdd
++ as=12.72p ad=9.12p ps=74.12u pd=49.52u
+xpunit ngate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ; 1:1 with xpdiode
++ as=12.72p ad=9.12p ps=74.12u pd=49.52u
 
 * CASCODE BIAS
 * The drop on xcascode_res keeps unit_drain between 0.22 and 0.33 V over the corners.
@@ -29,15 +29,15 @@ xcascode_ref cascode_bias cascode_bias cascode_ref vss sg13_lv_nmos w=4u l=0.5u 
 xcascode_res cascode_ref vss vss rppd w=0.5u l=60u b=0 ; 31k, 0.27 V at 8.9 uA
 
 * VG1 REPLICA
-xpvg1 vg1 pgate vdd vdd sg13_lv_pmos w=108u l=2u ng=9 ; 9 fingers, 80 uA for 2.0 mA in M1
-+ as=22.32p ad=22.32p ps=123.7u pd=123.7u
+xpvg1 vg1 pgate vdd vdd sg13_lv_pmos w=324u l=2u ng=27 ; 27 fingers, 240 uA for 2.0 mA in M1
++ as=63.36p ad=63.36p ps=346.56u pd=346.56u
 * The diode is taken from the top of the stack, so replica_mid can never rise above
 * vg1. It sits 20 to 240 mV under the M1 drain (worst at fast_hot), and M1 then draws
 * 1.4 to 13.5 % more than 24 times the replica current.
-xm2_replica vg1 vdd replica_mid vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one M2 finger
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm1_replica replica_mid vg1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one M1 finger, 1:24
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2_replica vg1 vdd replica_mid vss sg13_lv_nmos w=12u l=0.13u ng=3 ; three M2 fingers
++ as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xm1_replica replica_mid vg1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 ; three M1 fingers, 1:8, the widest the bias current allows
++ as=2.88p ad=2.88p ps=17.44u pd=17.44u
 xcap_vg1 vg1 vss cap_cmim w=44u l=44u ; 2.9 pF
 
 * VG4 REPLICA

@@ -250,9 +250,13 @@ def mu(network):
     return (1 - np.abs(s11) ** 2) / denominator
 
 
-def mu_min(network):
+def mu_min(network, above=0.0):
+    """Least mu and its frequency, over the points at or above the given frequency."""
     values = mu(network)
-    index = int(np.argmin(values))
+    keep = np.flatnonzero(network.f >= above)
+    if keep.size == 0:
+        raise ValueError(f"no point at or above {above:.6g} Hz")
+    index = int(keep[np.argmin(values[keep])])
     return float(values[index]), float(network.f[index])
 
 

@@ -220,6 +220,18 @@ def test_mu_min_both_orders(s21_values, expected_index):
     assert frequency == pytest.approx(FREQ[expected_index])
 
 
+@pytest.mark.parametrize("s21_values, expected_index", [([0.9, 0.6, 0.7], 2), ([0.9, 0.7, 0.6], 1)])
+def test_mu_min_above_skips_lower_points(s21_values, expected_index):
+    value, frequency = measure.mu_min(pads(s21_values), above=FREQ[1])
+    assert value == pytest.approx(1 / s21_values[expected_index] ** 2)
+    assert frequency == pytest.approx(FREQ[expected_index])
+
+
+def test_mu_min_above_the_sweep_fails():
+    with pytest.raises(ValueError):
+        measure.mu_min(pads([0.5, 0.6, 0.7]), above=2e9)
+
+
 def test_mu_rejects_non_network():
     with pytest.raises(ValueError):
         measure.mu(np.zeros((3, 2, 2)))

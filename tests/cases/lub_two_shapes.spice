@@ -1,0 +1,2 @@
+.subckt lub_two_shapes
+.ends

@@ -59,11 +59,12 @@ twotone-tt: setup
 detector-sweep: setup
 	signoff sim signoff/isalna.toml detector_sweep --corner slow_cold,fast_hot
 
+JOBS ?= 8
 CROSSINGS := ff_low_hot_bcs,ss_low_cold_bcs,ff_high_cold_wcs,ss_high_hot_wcs
 
 crossings: setup
 	signoff sim crossings/isalna.toml bias_block detector_sweep rf stab dc startup \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

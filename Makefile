@@ -26,6 +26,7 @@ build/gds/isalna_core.gds: layout/isalna_core.tcl
 	rm -rf build/layout && mkdir -p build/layout build/gds
 	cd build/layout && $(MAGIC) ../../layout/isalna_core.tcl > magic.log 2>&1
 	@grep -q "^isalna_core written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py build/layout/isalna_core.gds
 	mv build/layout/isalna_core.gds $@
 
 lub: layout
@@ -37,7 +38,7 @@ lub-kit:
 	$(KLAYOUT_PYTHON) tests/cases/lub_two_shapes.py build/lub/lub_two_shapes.gds
 	signoff run tests/cases/lub_two_shapes.toml --only drc
 
-sim: setup
+sim: setup layout
 	signoff sim signoff/isalna.toml rf stab dc startup --corner tt --samples 0
 
 test: setup
@@ -49,20 +50,20 @@ signoff: setup layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-plot: setup
+plot: setup layout
 	signoff sim signoff/isalna.toml rf --corner tt --samples 0
 	$(PYTHON) doc/plots/response.py build/signoff/isalna.sim.rf/spec/rf/tt doc/plots/response_tt.png
 
-twotone-tt: setup
+twotone-tt: setup layout
 	signoff sim signoff/isalna.toml twotone_transistor --corner tt
 
-detector-sweep: setup
+detector-sweep: setup layout
 	signoff sim signoff/isalna.toml detector_sweep --corner slow_cold,fast_hot
 
 JOBS ?= 8
 CROSSINGS := ff_low_hot_bcs,ss_low_cold_bcs,ff_high_cold_wcs,ss_high_hot_wcs
 
-crossings: setup
+crossings: setup layout
 	signoff sim crossings/isalna.toml bias_block detector_sweep rf stab dc startup \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 

@@ -1,7 +1,5 @@
 isalna dc bench, at rest with test mode off
-.include ../ip/isalna_core.spice
 .include ../board/coils.spice
-.include ../board/wires.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}

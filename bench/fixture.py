@@ -45,9 +45,7 @@ def deck(title, code=3, test=0, amplitude=0.0, tones=(F0,)):
     return f"""* {title}
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/ip/isalna_core.spice"
 .include "{ROOT}/board/coils.spice"
-.include "{ROOT}/board/wires.spice"
 
 .param code={code} test={test} amplitude={amplitude}
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}

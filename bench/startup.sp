@@ -1,7 +1,5 @@
 isalna start-up bench, supply ramps against a forced-on reference
-.include ../ip/isalna_core.spice
 .include ../board/coils.spice
-.include ../board/wires.spice
 
 * ONE MACRO ON ITS BOARD
 * Ports terminated, code 3, test mode off, cascode current sensed in the Ls return.

@@ -2,22 +2,22 @@
 
 * CONSTANT-GM CORE
 xunit unit_drain ngate vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; M1 length, four 1 um fingers for Vt matching at 35.6 uA
-+ as=1.06p ad=0.76p ps=8.12u pd=5.52u
++ as=1.36p ad=1.36p ps=10.72u pd=10.72u
 xwide wide_drain ngate degen vss sg13_lv_nmos w=16u l=0.13u ng=16 ; K=4, sixteen unit fingers
-+ as=3.34p ad=3.04p ps=24.68u pd=22.08u
++ as=5.44p ad=5.44p ps=42.88u pd=42.88u
 xdegen degen vss vss rppd w=4u l=32u b=0 ; 8 squares, trimmed for 2.0 mA in M1
 
 * core cascodes
 xcasc_unit ngate cascode_bias unit_drain vss sg13_lv_nmos w=32u l=0.5u ng=8 ; weak inversion, low Vdsat
-+ as=7.28p ad=6.08p ps=43.64u pd=35.04u
++ as=10.88p ad=10.88p ps=69.44u pd=69.44u
 xcasc_wide pgate cascode_bias wide_drain vss sg13_lv_nmos w=64u l=0.5u ng=16 ; double width, gives xwide 35 mV more Vds
-+ as=13.36p ad=12.16p ps=78.68u pd=70.08u
++ as=21.76p ad=21.76p ps=138.88u pd=138.88u
 
 * PMOS mirror, 12u/2u fingers of 8.9 uA
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ; L=2u so the ratio barely moves with vdd
-+ as=12.72p ad=9.12p ps=74.12u pd=49.52u
++ as=16.32p ad=16.32p ps=98.72u pd=98.72u
 xpunit ngate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ; 1:1 with xpdiode
-+ as=12.72p ad=9.12p ps=74.12u pd=49.52u
++ as=16.32p ad=16.32p ps=98.72u pd=98.72u
 
 * CASCODE BIAS
 * The drop on xcascode_res keeps unit_drain between 0.22 and 0.33 V over the corners.
@@ -30,22 +30,28 @@ xcascode_res cascode_ref vss vss rppd w=0.5u l=60u b=0 ; 31k, 0.27 V at 8.9 uA
 
 * VG1 REPLICA
 xpvg1 vg1 pgate vdd vdd sg13_lv_pmos w=324u l=2u ng=27 ; 27 fingers, 240 uA for 2.0 mA in M1
-+ as=63.36p ad=63.36p ps=346.56u pd=346.56u
++ as=110.16p ad=110.16p ps=666.36u pd=666.36u
 * The diode is taken from the top of the stack, so replica_mid can never rise above
 * vg1. It sits 20 to 240 mV under the M1 drain (worst at fast_hot), and M1 then draws
-* 1.4 to 13.5 % more than 24 times the replica current.
-xm2_replica vg1 vdd replica_mid vss sg13_lv_nmos w=12u l=0.13u ng=3 ; three M2 fingers
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xm1_replica replica_mid vg1 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 ; three M1 fingers, 1:8, the widest the bias current allows
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xcap_vg1 vg1 vss cap_cmim w=44u l=44u ; 2.9 pF
+* a little more than 8 times the replica current (1.4 to 13.5 % with the first cut).
+xm2_replica vg1 vdd replica_mid vss sg13_lv_nmos w=12u l=0.13u ng=1 ; one M2 finger
++ as=2.28p ad=2.28p ps=12.38u pd=12.38u
+xm1_replica replica_mid vg1 vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ; one M1 finger, 1:8, the widest the bias current allows
++ as=2.28p ad=2.28p ps=12.38u pd=12.38u
+xcap_vg1_0 vg1 vss cap_cmim w=22u l=22u ; four 0.73 pF units make 2.9 pF, each under the 30 um MIM limit
+xcap_vg1_1 vg1 vss cap_cmim w=22u l=22u ; repeated unit
+xcap_vg1_2 vg1 vss cap_cmim w=22u l=22u ; repeated unit
+xcap_vg1_3 vg1 vss cap_cmim w=22u l=22u ; repeated unit
 
 * VG4 REPLICA
 xpvg4 vg4 pgate vdd vdd sg13_lv_pmos w=84u l=2u ng=7 ; 7 fingers, 62 uA for 2.5 mA in M4
-+ as=17.76p ad=17.76p ps=98.96u pd=98.96u
++ as=28.56p ad=28.56p ps=172.76u pd=172.76u
 xm4_replica vg4 vg4 vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ; one M4 finger, 1:40
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xcap_vg4 vg4 vss cap_cmim w=44u l=44u ; 2.9 pF
+xcap_vg4_0 vg4 vss cap_cmim w=22u l=22u ; four 0.73 pF units make 2.9 pF, each under the 30 um MIM limit
+xcap_vg4_1 vg4 vss cap_cmim w=22u l=22u ; repeated unit
+xcap_vg4_2 vg4 vss cap_cmim w=22u l=22u ; repeated unit
+xcap_vg4_3 vg4 vss cap_cmim w=22u l=22u ; repeated unit
 
 * START-UP
 * The supply ramp couples kick high through xcap_start, so xstart pulls pgate down.

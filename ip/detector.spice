@@ -10,8 +10,8 @@ xinvp en_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpen ref_top en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 25 mV drop at tt
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrref ref_top bias vss rppd w=0.5u l=120u b=0 ; 62k, about 12 uA at tt
-xmb bias bias src_bias vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of xmd
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmb bias bias src_bias vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of xmd, drawn as two 2-finger units
++ as=5.44p ad=3.04p ps=34.72u pd=17.52u
 xrsb src_bias vss vss rppd w=0.5u l=5u b=0 ; 2.6k, same as xrsd
 xcb bias vss cap_cmim w=18u l=18u ; 0.49p, holds bias against RF through xrbias
 xpd bias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; keeps xmd off in standby
@@ -25,20 +25,21 @@ xrbias bias gate vss rppd w=0.5u l=58u b=0 ; 30k, 40x the reactance of xcdet
 * The RF sees a grounded source through xcsd, the rectified current sees xrsd.
 * The DC feedback keeps the response near linear at large amplitude.
 xmd mirror gate src_det vss sg13_lv_nmos w=16u l=0.13u ng=4 ; near weak inversion at 12 uA, short L for speed
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
++ as=5.44p ad=3.04p ps=34.72u pd=17.52u
 xrsd src_det vss vss rppd w=0.5u l=5u b=0 ; 2.6k degeneration
-xcsd src_det vss cap_cmim w=32u l=32u ; 1.5p, 70 ohm at 1.575 GHz
-xmp1 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; long L for matching to xmp2
-+ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcsd1 src_det vss cap_cmim w=22.63u l=22.63u ; two units of 1.5p together, 70 ohm at 1.575 GHz
+xcsd2 src_det vss cap_cmim w=22.63u l=22.63u
+xmp1 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; long L for matching to xmp2, one finger a unit
++ as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmp2 filt mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-+ as=2.72p ad=1.52p ps=17.36u pd=8.76u
++ as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xpu mirror test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; mirror off in standby
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OFFSET REMOVAL
 * Sinks most of the quiescent mirror current, so the filter node keeps its range for the signal.
 xmsub filt bias src_sub vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of xmb
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
++ as=5.44p ad=3.04p ps=34.72u pd=17.52u
 xrss src_sub vss vss rppd w=0.5u l=5u b=0 ; same as xrsb
 
 * FILTER
@@ -48,7 +49,7 @@ xcf filt vss cap_cmim w=18.6u l=18.6u ; 0.52p, sets 15 ns with xrl and the ro of
 * OUTPUT FOLLOWER
 * The load current follows the detector current, so the follower shift adds to the reading.
 xmp3 buf mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 1:1 with xmp1
-+ as=2.72p ad=1.52p ps=17.36u pd=8.76u
++ as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xsf vss filt buf buf sg13_lv_pmos w=16u l=0.2u ng=4 ; own well, wide for low Vsg and headroom
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u
 

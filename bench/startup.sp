@@ -19,8 +19,7 @@ xdut supply 0 rf_in ls tank rf_out trim0 trim1 trim2 test_en test_out isalna_cor
 .ends board
 
 * SUPPLY RAMPS FROM 0 V
-vfast supply_fast 0 pwl(0 0 10n {vdd})
-xfast supply_fast board
+* The 10 ns ramp is the brown-out board's first edge, read before the brown-out.
 vramp supply_ramp 0 pwl(0 0 1u {vdd})
 xramp supply_ramp board
 vslow supply_slow 0 pwl(0 0 100u {vdd})
@@ -35,19 +34,20 @@ xbrown supply_brown board
 
 * FORCED-ON REFERENCE
 * A DC supply never fires the start-up, so a 50 uA pull on the mirror gate during the first
-* 10 ns forces the loop on. The source is the testbench's and reaches the loop by its node name.
+* 10 ns forces the loop on. The source is the testbench's and reaches the loop by its node name in the
+* extracted netlist.
 vforced supply_forced 0 {vdd}
 xforced supply_forced board
-ikick xforced.xdut.xbias.pgate 0 pulse(0 50u 0 1n 1n 10n 1)
+ikick xforced.xdut.xbias_pgate 0 pulse(0 50u 0 1n 1n 10n 1)
 
 .control
 set num_threads=1
-save i(v.xfast.vcascode) i(v.xramp.vcascode) i(v.xslow.vcascode) i(v.xcreep.vcascode) i(v.xbrown.vcascode) i(v.xforced.vcascode)
-tran 10n 10.4m 0 2u
+save i(v.xramp.vcascode) i(v.xslow.vcascode) i(v.xcreep.vcascode) i(v.xbrown.vcascode) i(v.xforced.vcascode)
+tran 10n 10.4m 0 10u
 meas tran forced find i(v.xforced.vcascode) at=10.39m
 let cascode_ma = forced*1e3
 echo "i_cascode_forced_ma = $&cascode_ma"
-meas tran fast find i(v.xfast.vcascode) at=10.39m
+meas tran fast find i(v.xbrown.vcascode) at=0.99m
 let ratio_fast = fast/forced
 echo "current_ratio_fast = $&ratio_fast"
 meas tran ramp find i(v.xramp.vcascode) at=10.39m

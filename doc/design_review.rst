@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). The table keeps each finding with the test or run that covers it. A finding whose test is not built yet says which later work covers it.
+The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The table keeps each finding with the test or run that covers it. A finding whose test is not built yet says which later work covers it.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - The drawn core had no locked limits for DRC, LVS and extraction.
      - medium
      - The lock gets the limits of isalna_core before the layout work.
-     - Not built yet: signoff/isalna_core.toml comes with the layout.
+     - signoff/isalna_core.toml includes the core's locked limits (kind, kit and the five corners) and adds one row of its own, core_power. Every locked row stays in signoff/isalna.toml and runs there on the extracted core.
    * - F7
      - A fault reruns its row at every corner, and the model, two-tone, trim and mismatch runs together overrun CI.
      - medium
@@ -67,3 +67,48 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - medium
      - Each bench first finds the best-S21 code by AC on the transistors at its corner and prints it.
      - bench/twotone_transistor.py does this now. The model benches are not built yet and carry the rule in their pending row.
+   * - F10
+     - signoff simulates an extracted RF transistor finger by finger with rfmode=1 on every device of its gate net, and one rfmode finger costs about three plain ones. Drawn in 2 to 4 um fingers, M1, M2 and M3 would make the extracted rf run 5 to 11 times longer and push CI past 30 minutes.
+     - high
+     - rfmode=1 on M1, M2 and M3 only. M1 and M2 are 8 fingers of 12 um and M3 12 fingers of 10 um, gates contacted at both ends. Faults aim at startup and LVS, never at rf.
+     - The lna and the output cell were each timed extracted before the floorplan was fixed (doc/notes/rf-fingers.md, doc/notes/follower-fingers.md). The README records the extracted rf run and the whole CI run.
+   * - F11
+     - A model whose third-order terms come from DC sweeps misses the tank and the 50 ohm load, so a fault that halves M4's current moves the transistors' IIP3 and not the model's.
+     - high
+     - Terms fitted at f0 from a single-tone transient with the real loads, Ls inside the model.
+     - Not built yet: the twotone bench comes with the model (pending row iip3).
+   * - F12
+     - A model fitted to the chain's S21 makes model_s21 a residual that cannot fail, and one fitted to the schematic misses the extracted tank.
+     - high
+     - The model bench fits block quantities on the extracted core and never the chain's S21.
+     - Not built yet: model_s21 comes with the model (pending row model_s21).
+   * - F13
+     - A 3-sigma gm1 spread under 5% needs about 1 mA in the replica, twice what the bias may draw.
+     - medium
+     - The constant-gm pair went to 4 and 16 fingers of 1 um at four times the current, and the M1 replica to 1:8 (one 12 um finger), the most that 0.5 mA allows at M1's length (doc/notes/bias-mismatch.md).
+     - Project rows s21_mismatch, nf_mismatch, s11_mismatch and s22_mismatch in the 8-sample run at tt. The README prints the S21 spread.
+   * - F14
+     - A detector law written as a polynomial of the amplitude needs an envelope, which OpenVAF cannot form, and applying it to v(t) reads half the output.
+     - low
+     - The model's detector is the filtered mean of even powers of v(t).
+     - Not built yet: the model bench's detector readings come with the model.
+   * - C1
+     - The RF path was simulated without the kit's RF model. NF read 1.63 dB at tt, and 2.23 dB with rfmode=1 on M1, M2 and M3.
+     - high
+     - rfmode=1 on M1, M2 and M3 (doc/notes/rf-model.md).
+     - Every rf row at every corner and in the mismatch run, on the extracted core.
+   * - C2
+     - mu_min sat on the sweep's lower edge, 0.1 GHz, equal for all codes, because the DC-blocked ports turn lossless there and mu tends to 1. The row printed an asymptote and not a margin.
+     - medium
+     - The stab bench sweeps 0.1 to 20 GHz for every code with test_en low and high, and prints mu_min with its frequency, code and test mode, and the least mu above 0.5 GHz as the margin.
+     - stability row at every corner. The README gives both figures.
+   * - C3
+     - The start-up is kicked by the supply ramp alone, and the bench stopped at 100 us ramps.
+     - medium
+     - The start-up bench adds a 10 ms ramp and a brown-out from the supply to 0.4 V for 30 us, back up over 2 ms, and the row takes the ratio furthest from 1.
+     - startup row at every corner and at the four crossings (doc/crossings.md). A planted fault puts the start-up release device's source on kick, so the start-up never lets go, and must fail that row. A first try, the start-up capacitor returned to vss, was not caught, because the loop started without the kick at tt and slow_cold (doc/notes/start-up-kick.md).
+   * - C4
+     - On a fresh machine `make sim` stopped at a missing scikit-rf.
+     - low
+     - make sim, make test and every target that runs Python install requirements.txt first where an import fails.
+     - make setup, run on this machine when scikit-rf and matplotlib were missing, installed them before the first bench. .ci/run installs them too.

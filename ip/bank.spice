@@ -12,11 +12,11 @@ xmp sw trim vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 .subckt bank vdd vss tank trim0 trim1 trim2
 
 * FIXED PART
-* One MIM is at most 30 um a side, so the fixed part is four equal squares that keep the area and perimeter of one 41 um square within 0.04%.
-xcfix1 tank vss cap_cmim w=20.47u l=20.47u            ; 2.5 pF in all, with the MOS and wire capacitance centres code 3
-xcfix2 tank vss cap_cmim w=20.47u l=20.47u            ; a quarter of the fixed part
-xcfix3 tank vss cap_cmim w=20.47u l=20.47u            ; a quarter of the fixed part
-xcfix4 tank vss cap_cmim w=20.47u l=20.47u            ; a quarter of the fixed part
+* One MIM is at most 30 um a side, so the fixed part is four equal squares.
+xcfix1 tank vss cap_cmim w=20.1u l=20.1u              ; 2.44 pF in all, centres code 3 on the extracted tank
+xcfix2 tank vss cap_cmim w=20.1u l=20.1u              ; a quarter of the fixed part
+xcfix3 tank vss cap_cmim w=20.1u l=20.1u              ; a quarter of the fixed part
+xcfix4 tank vss cap_cmim w=20.1u l=20.1u              ; a quarter of the fixed part
 
 * BINARY UNITS
 xu0 vdd vss tank trim0 bank_unit

@@ -592,14 +592,17 @@ proc draw_bank {{cell isalna_bank}} {
     }
 
     # FIXED CAPACITORS
+    # The side sets the extracted tank's centre on code 3.
+    set side 20.1
+    set half [expr {$side / 2}]
     foreach unit {0 1 2 3} {
         set x [expr {$width / 2 + ($unit - 1.5) * 23}]
-        box position [expr {$x - 10.835}]um 208um
+        box position [expr {$x - $half - 0.6}]um 208um
         magic::gencell sg13g2::cap_cmim fixed_cap$unit \
-            {*}[dict merge [sg13g2::cap_cmim_defaults] {doports 0 w 20.47 l 20.47}]
-        apply $rect via6 [expr {$x - 10.0}] 208.85 [expr {$x + 10.0}] 228.8
-        foreach y {209.0 218.3 228.2} {
-            apply $rect {m4 via3 via4} [expr {$x - 10.3}] $y [expr {$x + 10.3}] [expr {$y + 1.0}]
+            {*}[dict merge [sg13g2::cap_cmim_defaults] [list doports 0 w $side l $side]]
+        apply $rect via6 [expr {$x - $half + 0.235}] 208.85 [expr {$x + $half - 0.235}] [expr {208.6 + $side - 0.27}]
+        foreach y [list 209.0 [expr {208.6 + $side / 2 - 0.5}] [expr {208.6 + $side - 0.87}]] {
+            apply $rect {m4 via3 via4} [expr {$x - $half + 0.07}] $y [expr {$x + $half - 0.07}] [expr {$y + 1.0}]
         }
     }
 

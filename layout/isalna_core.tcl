@@ -1,13 +1,19 @@
+# DRAWING PRIMITIVES
+proc rect {layers x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    foreach layer $layers {paint $layer}
+}
+
+proc device {generator name x y params} {
+    box position ${x}um ${y}um
+    magic::gencell sg13g2::$generator $name {*}[dict merge [sg13g2::${generator}_defaults] {doports 0} $params]
+}
+
 proc draw_input {{cell isalna_input}} {
     # Given the cell name lna, it draws the lna alone, without the bias and the replica,
     # so that one rf run can take the lna from its layout and the rest from the schematics.
     load $cell
     box values 0 0 0 0
-    set rect {{layers x1 y1 x2 y2} {
-        box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-            [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-        foreach layer $layers {paint $layer}
-    }}
     set pin {{name layer x1 y1 x2 y2} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         label $name c $layer
@@ -24,16 +30,11 @@ proc draw_input {{cell isalna_input}} {
             paint via$level
         }
     }}
-    set device {{generator name x y params} {
-        box position ${x}um ${y}um
-        magic::gencell sg13g2::$generator $name \
-            {*}[dict merge [sg13g2::${generator}_defaults] {doports 0} $params]
-    }}
-    set ring {{rect x1 y1 x2 y2} {
+    set ring {{x1 y1 x2 y2} {
         foreach {left bottom right top} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
                                              $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
-            apply $rect {psd m1} $left $bottom $right $top
-            apply $rect psc [expr {min($left + 0.17, $right - 0.33)}] [expr {min($bottom + 0.17, $top - 0.33)}] \
+            rect {psd m1} $left $bottom $right $top
+            rect psc [expr {min($left + 0.17, $right - 0.33)}] [expr {min($bottom + 0.17, $top - 0.33)}] \
                 [expr {max($right - 0.17, $left + 0.33)}] [expr {max($top - 0.17, $bottom + 0.33)}]
         }
     }}
@@ -48,47 +49,47 @@ proc draw_input {{cell isalna_input}} {
 
     # One finger a slot, all on one gate net but the dummies (tag x), which tie their gate
     # to their source strip. Drains meet their metal3 lines on the gate side, sources on the other.
-    set row {{rect device generator prefix l w x0 y0 pitch tags nets lines side} {
+    set row {{generator prefix l w x0 y0 pitch tags nets lines side} {
         lassign [expr {$generator eq "sg13_lv_pmos" ? {0.31 0.31} : {0.0 0.18}}] dx dy
         set half [expr {max($l / 2.0, 0.15)}]
         set gates {}
         set slot 0
         foreach tag $tags {
             set ax [expr {$x0 + $slot * $pitch}]
-            apply $device $generator $prefix$slot [expr {$ax - $dx}] [expr {$y0 - $dy}] \
+            device $generator $prefix$slot [expr {$ax - $dx}] [expr {$y0 - $dy}] \
                 [list w $w l $l nf 1 topc 0 botc 0 viagate 0]
             set gx [expr {$ax + 0.34 + $l / 2.0}]
             set strips [list [expr {$ax + 0.15}] [expr {$ax + $l + 0.53}]]
             set toward [expr {$tag eq "x" ? -$side : $side}]
             set edge [expr {$toward > 0 ? $y0 + $w : $y0}]
             if {$l < 0.3} {
-                apply $rect poly [expr {$gx - 0.15}] [expr {$edge + $toward * 0.07}] \
+                rect poly [expr {$gx - 0.15}] [expr {$edge + $toward * 0.07}] \
                     [expr {$gx + 0.15}] [expr {$edge + $toward * 0.37}]
             } else {
-                apply $rect poly [expr {$gx - $l / 2.0}] $edge [expr {$gx + $l / 2.0}] [expr {$edge + $toward * 0.37}]
+                rect poly [expr {$gx - $l / 2.0}] $edge [expr {$gx + $l / 2.0}] [expr {$edge + $toward * 0.37}]
             }
-            apply $rect pc [expr {$gx - $half + 0.07}] [expr {$edge + $toward * 0.14}] \
+            rect pc [expr {$gx - $half + 0.07}] [expr {$edge + $toward * 0.14}] \
                 [expr {$gx + $half - 0.07}] [expr {$edge + $toward * 0.30}]
-            apply $rect m1 [expr {$gx - $half}] [expr {$edge + $toward * 0.115}] \
+            rect m1 [expr {$gx - $half}] [expr {$edge + $toward * 0.115}] \
                 [expr {$gx + $half}] [expr {$edge + $toward * 0.325}]
             if {$tag eq "x"} {
                 set sx [lindex $strips 1]
-                apply $rect m1 [expr {$gx - $half}] [expr {$edge + $toward * 0.115}] \
+                rect m1 [expr {$gx - $half}] [expr {$edge + $toward * 0.115}] \
                     [expr {$sx + 0.15}] [expr {$edge + $toward * 0.325}]
-                apply $rect m1 [expr {$sx - 0.15}] [expr {$edge - $toward * 0.1}] [expr {$sx + 0.15}] [expr {$edge + $toward * 0.2}]
+                rect m1 [expr {$sx - 0.15}] [expr {$edge - $toward * 0.1}] [expr {$sx + 0.15}] [expr {$edge + $toward * 0.2}]
             } else {
                 lappend gates $gx
             }
             foreach sx $strips net [dict get $nets $tag] {
                 set line [dict get $lines $net]
-                apply $rect m2 [expr {$sx - 0.1}] [expr {$y0 + $w / 2.0}] \
+                rect m2 [expr {$sx - 0.1}] [expr {$y0 + $w / 2.0}] \
                     [expr {$sx + 0.1}] [expr {$line + ($line > $y0 ? 0.25 : -0.25)}]
-                apply $rect via2 [expr {$sx - 0.1}] [expr {$line - 0.2}] [expr {$sx + 0.1}] [expr {$line + 0.2}]
+                rect via2 [expr {$sx - 0.1}] [expr {$line - 0.2}] [expr {$sx + 0.1}] [expr {$line + 0.2}]
             }
             incr slot
         }
         set edge [expr {$side > 0 ? $y0 + $w : $y0}]
-        apply $rect m1 [expr {[lindex $gates 0] - $half}] [expr {$edge + $side * 0.115}] \
+        rect m1 [expr {[lindex $gates 0] - $half}] [expr {$edge + $side * 0.115}] \
             [expr {[lindex $gates end] + $half}] [expr {$edge + $side * 0.325}]
     }}
 
@@ -125,7 +126,7 @@ proc draw_input {{cell isalna_input}} {
     set strip_y {ls {-3.0 0} tank {0 3.0} d1 {0 0} vss {-1.9 0} vg1 {-3.0 0.4} mid {0 0}}
 
     foreach {name x0 gates strips lower_from upper_link} $arrays {
-        apply $device sg13_lv_nmos $name $x0 [expr {$yb - 0.18}] \
+        device sg13_lv_nmos $name $x0 [expr {$yb - 0.18}] \
             [list w $finger l 0.13 nf [llength $gates] topc 0 botc 0 viagate 0]
         set lower_x {}
         set upper_x {}
@@ -139,37 +140,37 @@ proc draw_input {{cell isalna_input}} {
                 switch $role {
                     lower {
                         set y2 [expr {$edge + $side * 0.37}]
-                        apply $rect poly [expr {$gx - 0.15}] $y1 [expr {$gx + 0.15}] $y2
-                        if {$next eq "lower"} {apply $rect poly $gx $y1 [expr {$gx + $pitch}] $y2}
-                        apply $rect pc [expr {$gx - 0.08}] [expr {$edge + $side * 0.14}] \
+                        rect poly [expr {$gx - 0.15}] $y1 [expr {$gx + 0.15}] $y2
+                        if {$next eq "lower"} {rect poly $gx $y1 [expr {$gx + $pitch}] $y2}
+                        rect pc [expr {$gx - 0.08}] [expr {$edge + $side * 0.14}] \
                             [expr {$gx + 0.08}] [expr {$edge + $side * 0.30}]
                     }
                     upper {
                         set y2 [expr {$edge + $side * 0.76}]
-                        apply $rect poly [expr {$gx - 0.15}] $y1 [expr {$gx + 0.15}] $y2
+                        rect poly [expr {$gx - 0.15}] $y1 [expr {$gx + 0.15}] $y2
                         if {$next eq "upper"} {
-                            apply $rect poly $gx [expr {$edge + $side * 0.46}] [expr {$gx + $pitch}] $y2
+                            rect poly $gx [expr {$edge + $side * 0.46}] [expr {$gx + $pitch}] $y2
                         }
-                        apply $rect pc [expr {$gx - 0.08}] [expr {$edge + $side * 0.53}] \
+                        rect pc [expr {$gx - 0.08}] [expr {$edge + $side * 0.53}] \
                             [expr {$gx + 0.08}] [expr {$edge + $side * 0.69}]
                     }
                     shorted {
                         if {$side == -1} {
                             set sx [expr {$gx + ($j == 0 ? -0.255 : 0.255)}]
-                            apply $rect poly [expr {$gx - 0.065}] [expr {$yb - 0.86}] [expr {$gx + 0.065}] $yb
-                            apply $rect poly [expr {$gx - 0.15}] [expr {$yb - 1.16}] [expr {$gx + 0.15}] [expr {$yb - 0.86}]
-                            apply $rect pc [expr {$gx - 0.08}] [expr {$yb - 1.09}] [expr {$gx + 0.08}] [expr {$yb - 0.93}]
-                            apply $rect m1 [expr {min($gx - 0.15, $sx - 0.15)}] [expr {$yb - 1.13}] \
+                            rect poly [expr {$gx - 0.065}] [expr {$yb - 0.86}] [expr {$gx + 0.065}] $yb
+                            rect poly [expr {$gx - 0.15}] [expr {$yb - 1.16}] [expr {$gx + 0.15}] [expr {$yb - 0.86}]
+                            rect pc [expr {$gx - 0.08}] [expr {$yb - 1.09}] [expr {$gx + 0.08}] [expr {$yb - 0.93}]
+                            rect m1 [expr {min($gx - 0.15, $sx - 0.15)}] [expr {$yb - 1.13}] \
                                 [expr {max($gx + 0.15, $sx + 0.15)}] [expr {$yb - 0.895}]
-                            apply $rect via1 [expr {$sx - 0.1}] [expr {$yb - 1.115}] [expr {$sx + 0.1}] [expr {$yb - 0.91}]
+                            rect via1 [expr {$sx - 0.1}] [expr {$yb - 1.115}] [expr {$sx + 0.1}] [expr {$yb - 0.91}]
                         }
                     }
                     dummy {
                         if {$side == 1} {
-                            apply $rect poly [expr {$gx - 0.065}] $yt [expr {$gx + 0.065}] [expr {$yt + 0.85}]
-                            apply $rect poly [expr {$gx - 0.15}] [expr {$yt + 0.85}] [expr {$gx + 0.15}] [expr {$yt + 1.15}]
-                            apply $rect pc [expr {$gx - 0.08}] [expr {$yt + 0.92}] [expr {$gx + 0.08}] [expr {$yt + 1.08}]
-                            apply $rect m1 [expr {$gx - 0.15}] [expr {$yt + 0.895}] [expr {$gx + 0.15}] [expr {$yt + 1.4}]
+                            rect poly [expr {$gx - 0.065}] $yt [expr {$gx + 0.065}] [expr {$yt + 0.85}]
+                            rect poly [expr {$gx - 0.15}] [expr {$yt + 0.85}] [expr {$gx + 0.15}] [expr {$yt + 1.15}]
+                            rect pc [expr {$gx - 0.08}] [expr {$yt + 0.92}] [expr {$gx + 0.08}] [expr {$yt + 1.08}]
+                            rect m1 [expr {$gx - 0.15}] [expr {$yt + 0.895}] [expr {$gx + 0.15}] [expr {$yt + 1.4}]
                         }
                     }
                 }
@@ -180,14 +181,14 @@ proc draw_input {{cell isalna_input}} {
         # gate rows and links
         if {$lower_from eq ""} {set lower_from [expr {[lindex $lower_x 0] - 0.15}]}
         foreach side {1 -1} edge [list $yt $yb] {
-            apply $rect m1 $lower_from [expr {$edge + $side * 0.115}] \
+            rect m1 $lower_from [expr {$edge + $side * 0.115}] \
                 [expr {[lindex $lower_x end] + 0.15}] [expr {$edge + $side * 0.325}]
-            apply $rect m1 [expr {[lindex $upper_x 0] - 0.15}] [expr {$edge + $side * 0.505}] \
+            rect m1 [expr {[lindex $upper_x 0] - 0.15}] [expr {$edge + $side * 0.505}] \
                 [expr {$upper_link + 0.2}] [expr {$edge + $side * 0.715}]
-            apply $rect via1 [expr {$upper_link - 0.1}] [expr {$edge + $side * 0.505}] \
+            rect via1 [expr {$upper_link - 0.1}] [expr {$edge + $side * 0.505}] \
                 [expr {$upper_link + 0.1}] [expr {$edge + $side * 0.715}]
         }
-        apply $rect m2 [expr {$upper_link - 0.15}] [expr {$yb - 0.765}] [expr {$upper_link + 0.15}] [expr {$yt + 0.765}]
+        rect m2 [expr {$upper_link - 0.15}] [expr {$yb - 0.765}] [expr {$upper_link + 0.15}] [expr {$yt + 0.765}]
 
         # strips
         set joined {}
@@ -195,18 +196,18 @@ proc draw_input {{cell isalna_input}} {
         foreach net $strips {
             set sx [expr {$x0 + 0.15 + $k * $pitch}]
             lassign [dict get $strip_y $net] down up
-            apply $rect m2 [expr {$sx - 0.1}] [expr {$yb + $down}] [expr {$sx + 0.1}] [expr {$yt + $up}]
+            rect m2 [expr {$sx - 0.1}] [expr {$yb + $down}] [expr {$sx + 0.1}] [expr {$yt + $up}]
             switch $net {
                 d1 {
-                    apply $rect via2 [expr {$sx - 0.1}] [expr {$yb + 1.1}] [expr {$sx + 0.1}] [expr {$yt - 1.1}]
+                    rect via2 [expr {$sx - 0.1}] [expr {$yb + 1.1}] [expr {$sx + 0.1}] [expr {$yt - 1.1}]
                     lappend joined $sx
                 }
-                ls {apply $rect via2 [expr {$sx - 0.1}] [expr {$yb - 2.95}] [expr {$sx + 0.1}] [expr {$yb - 2.35}]}
-                tank {apply $rect via2 [expr {$sx - 0.1}] [expr {$yt + 2.35}] [expr {$sx + 0.1}] [expr {$yt + 2.95}]}
-                vss {apply $rect via1 [expr {$sx - 0.1}] [expr {$yb - 1.85}] [expr {$sx + 0.1}] [expr {$yb - 1.45}]}
+                ls {rect via2 [expr {$sx - 0.1}] [expr {$yb - 2.95}] [expr {$sx + 0.1}] [expr {$yb - 2.35}]}
+                tank {rect via2 [expr {$sx - 0.1}] [expr {$yt + 2.35}] [expr {$sx + 0.1}] [expr {$yt + 2.95}]}
+                vss {rect via1 [expr {$sx - 0.1}] [expr {$yb - 1.85}] [expr {$sx + 0.1}] [expr {$yb - 1.45}]}
                 vg1 {
                     foreach edge [list $yt $yb] side {1 -1} {
-                        apply $rect via1 [expr {$sx - 0.1}] [expr {$edge + $side * 0.12}] \
+                        rect via1 [expr {$sx - 0.1}] [expr {$edge + $side * 0.12}] \
                             [expr {$sx + 0.1}] [expr {$edge + $side * 0.32}]
                     }
                 }
@@ -214,80 +215,80 @@ proc draw_input {{cell isalna_input}} {
             incr k
         }
         if {$joined ne ""} {
-            apply $rect m3 [expr {[lindex $joined 0] - 0.3}] [expr {$yb + 1.0}] [expr {[lindex $joined end] + 0.3}] [expr {$yt - 1.0}]
+            rect m3 [expr {[lindex $joined 0] - 0.3}] [expr {$yb + 1.0}] [expr {[lindex $joined end] + 0.3}] [expr {$yt - 1.0}]
         }
     }
-    apply $rect m1 [expr {$g_link - 0.2}] [expr {$yb - 0.325}] [expr {$g_link + 0.2}] [expr {$yt + 0.325}]
+    rect m1 [expr {$g_link - 0.2}] [expr {$yb - 0.325}] [expr {$g_link + 0.2}] [expr {$yt + 0.325}]
 
     # tie ring
 
-    apply $ring $rect [expr {$g_link - 1.2}] [expr {$yb - 1.9}] [expr {$supply_link + 1.15}] [expr {$yt + 1.8}]
+    apply $ring [expr {$g_link - 1.2}] [expr {$yb - 1.9}] [expr {$supply_link + 1.15}] [expr {$yt + 1.8}]
 
     # SOURCE, TANK AND GATE PLATES
-    apply $rect m3 [expr {$main_strip0 - 0.3}] 171.0 [expr {$main_end + 0.3}] [expr {$yb - 2.25}]
+    rect m3 [expr {$main_strip0 - 0.3}] 171.0 [expr {$main_end + 0.3}] [expr {$yb - 2.25}]
     apply $stack 3 7 [expr {$main_strip0 - 0.3}] 171.0 [expr {$main_end + 0.3}] 185.0
     set tank_x1 [expr {$main_x + 0.15 + 3 * $pitch - 0.3}]
     apply $stack 3 7 $tank_x1 [expr {$yt + 2.2}] [expr {$main_end - 3 * $pitch + 0.3}] 206.0
-    apply $rect m7 $tank_x1 196.0 140.0 206.0
-    apply $rect via1 [expr {$g_link - 0.15}] 190.2 [expr {$g_link + 0.15}] 191.2
-    apply $rect m2 57.0 190.2 [expr {$g_link + 0.15}] 191.2
+    rect m7 $tank_x1 196.0 140.0 206.0
+    rect via1 [expr {$g_link - 0.15}] 190.2 [expr {$g_link + 0.15}] 191.2
+    rect m2 57.0 190.2 [expr {$g_link + 0.15}] 191.2
     apply $stack 2 6 50.5 186.5 57.3 195.0
 
     # CIN AND CEX
     foreach {name x y} {cin0 3.5 187.5 cin1 26.2 187.5 cin2 3.5 210.2 cin3 26.2 210.2} {
-        apply $device cap_cmim $name $x $y {w 20 l 20}
+        device cap_cmim $name $x $y {w 20 l 20}
     }
-    apply $rect m5 3.5 187.5 51.0 231.4
-    apply $rect m6 4.3 207.9 46.6 211.0
-    apply $rect m6 23.9 188.3 27.0 230.6
-    apply $rect via6 5.0 208.0 46.0 210.9
-    apply $rect m7 0.0 205.0 46.6 214.0
-    apply $device cap_cmim cex 29.0 163.5 {w 19.5 l 19.5}
-    apply $rect m5 49.0 172.0 60.0 180.0
-    apply $rect m6 44.0 183.0 57.3 186.5
-    apply $rect m7 0.0 171.0 [expr {$main_end + 0.3}] 185.0
+    rect m5 3.5 187.5 51.0 231.4
+    rect m6 4.3 207.9 46.6 211.0
+    rect m6 23.9 188.3 27.0 230.6
+    rect via6 5.0 208.0 46.0 210.9
+    rect m7 0.0 205.0 46.6 214.0
+    device cap_cmim cex 29.0 163.5 {w 19.5 l 19.5}
+    rect m5 49.0 172.0 60.0 180.0
+    rect m6 44.0 183.0 57.3 186.5
+    rect m7 0.0 171.0 [expr {$main_end + 0.3}] 185.0
 
     # RG, CASCODE GATE FILTER
     set replica_vg1 [expr {$replica_x + 0.15}]
-    apply $device rppd rg 53.0 160.0 {w 0.5 l 19 bar 0 guard 0}
-    apply $rect m2 52.9 179.4 53.6 187.0
-    apply $rect m2 52.9 156.5 53.6 160.5
-    apply $rect via2 52.95 156.55 53.55 157.45
-    apply $rect m3 52.9 156.5 94.8 157.5
+    device rppd rg 53.0 160.0 {w 0.5 l 19 bar 0 guard 0}
+    rect m2 52.9 179.4 53.6 187.0
+    rect m2 52.9 156.5 53.6 160.5
+    rect via2 52.95 156.55 53.55 157.45
+    rect m3 52.9 156.5 94.8 157.5
     if {$cell ne "lna"} {
-        apply $rect m2 [expr {$replica_vg1 - 0.1}] 156.5 [expr {$replica_vg1 + 0.1}] $yb
-        apply $rect via2 [expr {$replica_vg1 - 0.1}] 156.55 [expr {$replica_vg1 + 0.1}] 157.45
+        rect m2 [expr {$replica_vg1 - 0.1}] 156.5 [expr {$replica_vg1 + 0.1}] $yb
+        rect via2 [expr {$replica_vg1 - 0.1}] 156.55 [expr {$replica_vg1 + 0.1}] 157.45
     }
-    apply $rect m2 [expr {$gap_link - 0.15}] 162.0 [expr {$gap_link + 0.15}] [expr {$yb - 0.765}]
-    apply $rect via2 [expr {$gap_link - 0.15}] 162.05 [expr {$gap_link + 0.15}] 163.45
-    apply $rect m3 [expr {$gap_link - 0.15}] 162.0 115.6 163.5
-    apply $device cap_cmim ccas 82.0 160.0 {w 25 l 25}
-    apply $rect m6 107.0 165.0 113.0 181.0
-    apply $rect m3 109.5 162.0 113.0 181.0
+    rect m2 [expr {$gap_link - 0.15}] 162.0 [expr {$gap_link + 0.15}] [expr {$yb - 0.765}]
+    rect via2 [expr {$gap_link - 0.15}] 162.05 [expr {$gap_link + 0.15}] 163.45
+    rect m3 [expr {$gap_link - 0.15}] 162.0 115.6 163.5
+    device cap_cmim ccas 82.0 160.0 {w 25 l 25}
+    rect m6 107.0 165.0 113.0 181.0
+    rect m3 109.5 162.0 113.0 181.0
     apply $stack 3 6 109.5 165.0 113.0 181.0
-    apply $device rppd rcas 115.0 166.0 {w 0.5 l 3.8 bar 0 guard 0}
-    apply $rect m2 114.9 162.0 115.6 166.5
-    apply $rect via2 114.95 162.05 115.55 163.45
-    apply $rect m2 114.9 170.2 115.6 239.5
+    device rppd rcas 115.0 166.0 {w 0.5 l 3.8 bar 0 guard 0}
+    rect m2 114.9 162.0 115.6 166.5
+    rect via2 114.95 162.05 115.55 163.45
+    rect m2 114.9 170.2 115.6 239.5
 
     # SUPPLIES
     # The vss trunk lands on the right side of the array's tie ring.
     set trunk [expr {$supply_link + 0.65}]
-    apply $rect m3 0.0 0.0 140.0 8.0
-    apply $rect m3 0.0 232.0 140.0 240.0
-    apply $rect m2 [expr {$supply_link - 0.15}] [expr {$yb - 0.765}] [expr {$supply_link + 0.15}] 239.5
+    rect m3 0.0 0.0 140.0 8.0
+    rect m3 0.0 232.0 140.0 240.0
+    rect m2 [expr {$supply_link - 0.15}] [expr {$yb - 0.765}] [expr {$supply_link + 0.15}] 239.5
     foreach x [list $supply_link 115.25] {
-        apply $rect via2 [expr {$x - 0.15}] 232.5 [expr {$x + 0.15}] 239.5
+        rect via2 [expr {$x - 0.15}] 232.5 [expr {$x + 0.15}] 239.5
     }
     if {$cell eq "lna"} {
-        apply $rect m2 $trunk 0.5 [expr {$trunk + 2.0}] [expr {$yt + 1.8}]
-        apply $rect via2 [expr {$trunk + 0.1}] 0.5 [expr {$trunk + 1.9}] 7.5
+        rect m2 $trunk 0.5 [expr {$trunk + 2.0}] [expr {$yt + 1.8}]
+        rect via2 [expr {$trunk + 0.1}] 0.5 [expr {$trunk + 1.9}] 7.5
     } else {
-        apply $rect m2 $trunk 150.5 [expr {$trunk + 2.0}] [expr {$yt + 1.8}]
-        apply $rect via1 [expr {$trunk + 0.1}] 150.55 [expr {$trunk + 1.9}] 150.95
+        rect m2 $trunk 150.5 [expr {$trunk + 2.0}] [expr {$yt + 1.8}]
+        rect via1 [expr {$trunk + 0.1}] 150.55 [expr {$trunk + 1.9}] 150.95
     }
-    apply $rect via1 [expr {$trunk + 0.1}] [expr {$yb - 1.8}] [expr {$trunk + 0.4}] [expr {$yt + 1.7}]
-    apply $rect m5 [expr {$trunk + 1.0}] 165.0 82.5 180.0
+    rect via1 [expr {$trunk + 0.1}] [expr {$yb - 1.8}] [expr {$trunk + 0.4}] [expr {$yt + 1.7}]
+    rect m5 [expr {$trunk + 1.0}] 165.0 82.5 180.0
     apply $stack 2 5 $trunk 166.0 [expr {$trunk + 2.0}] 179.0
 
     if {$cell ne "lna"} {
@@ -297,133 +298,133 @@ proc draw_input {{cell isalna_input}} {
         # Tags: d xpdiode, u xpunit, c xpcascode, a xpvg1, b xpvg4, x dummy.
         set pmos_nets {d {pgate vdd} u {ngate vdd} c {cascode_bias vdd} a {vg1 vdd} b {vg4 vdd} x {vdd vdd}}
         set pmos_lines {pgate 83.9 ngate 82.9 cascode_bias 81.9 vg1 80.9 vg4 79.9}
-        apply $row $rect $device sg13_lv_pmos mirror_top 2.0 12.0 10.0 85.0 3.2 \
+        apply $row sg13_lv_pmos mirror_top 2.0 12.0 10.0 85.0 3.2 \
             {x x a c a a a b a a d u u d a a b a a a b a a x} $pmos_nets [dict merge $pmos_lines {vdd 98.0}] -1
-        apply $row $rect $device sg13_lv_pmos mirror_bottom 2.0 12.0 10.0 67.0 3.2 \
+        apply $row sg13_lv_pmos mirror_bottom 2.0 12.0 10.0 67.0 3.2 \
             {x a a b a a a b a a d u u d a a b a a a b a a x} $pmos_nets [dict merge $pmos_lines {vdd 66.0}] 1
-        apply $rect nwell 8.0 63.6 88.5 100.4
-        foreach {y1 y2} {97.5 99.5 64.5 66.5} {apply $rect m3 10.0 $y1 130.0 $y2}
+        rect nwell 8.0 63.6 88.5 100.4
+        foreach {y1 y2} {97.5 99.5 64.5 66.5} {rect m3 10.0 $y1 130.0 $y2}
         foreach {y1 y2} {98.9 99.4 64.6 65.1} {
-            apply $rect {nsd m1} 10.0 $y1 86.3 $y2
-            apply $rect nsc 10.2 [expr {$y1 + 0.17}] 86.1 [expr {$y2 - 0.17}]
-            apply $rect {via1 via2} 10.2 $y1 86.1 $y2
+            rect {nsd m1} 10.0 $y1 86.3 $y2
+            rect nsc 10.2 [expr {$y1 + 0.17}] 86.1 [expr {$y2 - 0.17}]
+            rect {via1 via2} 10.2 $y1 86.1 $y2
         }
-        foreach {net y} $pmos_lines {apply $rect m3 10.0 [expr {$y - 0.25}] [expr {$net eq "vg4" ? 104.0 : 95.0}] [expr {$y + 0.25}]}
-        apply $rect m1 86.5 79.115 87.3 84.885
-        apply $rect m1 80.0 84.675 90.3 84.885
-        apply $rect m1 80.0 79.115 87.3 79.325
+        foreach {net y} $pmos_lines {rect m3 10.0 [expr {$y - 0.25}] [expr {$net eq "vg4" ? 104.0 : 95.0}] [expr {$y + 0.25}]}
+        rect m1 86.5 79.115 87.3 84.885
+        rect m1 80.0 84.675 90.3 84.885
+        rect m1 80.0 79.115 87.3 79.325
         apply $stack 1 3 89.8 84.58 90.2 84.98
 
         # BIAS: CONSTANT-GM PAIR AND CASCODES
         # Unit fingers of 1 um in a common centroid (U xunit, W xwide), cascodes above them
         # (u xcasc_unit, w xcasc_wide, r xcascode_ref). The cascode dummies sit on wide_drain.
-        apply $row $rect $device sg13_lv_nmos pair 0.13 1.0 20.0 105.0 1.2 \
+        apply $row sg13_lv_nmos pair 0.13 1.0 20.0 105.0 1.2 \
             {x W W W W U W W W U W W U W W W U W W W W x} \
             {U {unit_drain vss} W {wide_drain degen} x {vss vss}} \
             {unit_drain 107.0 wide_drain 108.0 vss 104.0 degen 103.0} 1
-        apply $row $rect $device sg13_lv_nmos cascode 0.5 4.0 12.0 112.0 1.6 \
+        apply $row sg13_lv_nmos cascode 0.5 4.0 12.0 112.0 1.6 \
             {x w w u w w u w w u w w u r u w w u w w u w w u w w x} \
             {u {ngate unit_drain} w {pgate wide_drain} r {cascode_bias cascode_ref} x {wide_drain wide_drain}} \
             {ngate 117.0 pgate 118.0 cascode_bias 119.0 cascode_ref 109.0 wide_drain 110.0 unit_drain 111.0} 1
         foreach {y x1 x2} {107.0 10.2 47.0 108.0 11.0 47.0 110.0 11.0 55.0 111.0 10.2 55.0 109.0 12.0 113.5
                           117.0 12.0 106.0 118.0 12.0 106.0 119.0 12.0 93.5 104.0 8.0 46.5 103.0 20.8 110.0} {
-            apply $rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+            rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
         }
         foreach {x y1 y2} {10.5 107.0 111.0 11.3 108.0 110.0} {
-            apply $rect m2 [expr {$x - 0.15}] [expr {$y1 - 0.25}] [expr {$x + 0.15}] [expr {$y2 + 0.25}]
-            foreach y [list $y1 $y2] {apply $rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]}
+            rect m2 [expr {$x - 0.15}] [expr {$y1 - 0.25}] [expr {$x + 0.15}] [expr {$y2 + 0.25}]
+            foreach y [list $y1 $y2] {rect via2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]}
         }
-        apply $rect m1 40.0 106.115 91.8 106.325
+        rect m1 40.0 106.115 91.8 106.325
         apply $stack 1 3 91.3 106.0 91.7 106.44
-        apply $rect m1 40.0 116.115 93.3 116.325
+        rect m1 40.0 116.115 93.3 116.325
         apply $stack 1 3 92.8 116.0 93.2 116.44
         apply $jumper 90.0 83.9 118.0 84.78
         apply $jumper 91.5 82.9 117.0 106.22
         apply $jumper 93.0 81.9 119.0 116.22
 
         # substrate ties next to the NMOS rows
-        apply $rect {psd m1} 5.0 101.5 106.0 102.1
-        apply $rect psc 5.2 101.67 105.8 101.93
-        apply $rect {via1 via2} 8.2 101.5 19.5 102.1
-        apply $rect m3 8.0 101.5 19.5 104.25
+        rect {psd m1} 5.0 101.5 106.0 102.1
+        rect psc 5.2 101.67 105.8 101.93
+        rect {via1 via2} 8.2 101.5 19.5 102.1
+        rect m3 8.0 101.5 19.5 104.25
 
         # BIAS: M4 REPLICA, START-UP
-        apply $row $rect $device sg13_lv_nmos m4_replica 0.3 2.5 100.0 74.0 1.0 {m} {m {vg4 vss}} {vg4 79.9 vss 72.0} 1
-        apply $rect m1 100.0 76.4 100.3 76.825
-        apply $rect m1 100.0 76.615 100.64 76.825
-        apply $rect m3 99.5 71.75 103.0 72.25
-        apply $rect m2 102.2 61.0 102.8 72.25
-        apply $rect via2 102.25 71.8 102.75 72.2
-        apply $rect via1 102.25 61.05 102.75 61.45
-        apply $row $rect $device sg13_lv_nmos start 0.5 1.0 100.0 112.0 1.0 {s} {s {pgate vss}} {pgate 118.0 vss 110.3} 1
-        apply $row $rect $device sg13_lv_nmos start_off 0.5 1.0 103.0 112.0 1.0 {o} {o {kick vss}} {kick 114.6 vss 110.3} 1
-        apply $rect via1 100.49 113.12 100.69 113.32
-        apply $rect m2 100.49 112.9 100.69 113.65
-        apply $rect via2 100.49 113.2 100.69 113.6
-        apply $rect m3 100.44 113.1 100.74 114.85
-        apply $rect via1 103.49 113.12 103.69 113.32
-        apply $rect m2 103.49 112.9 103.69 117.25
-        apply $rect via2 103.49 116.8 103.69 117.2
-        apply $rect m3 99.5 114.35 114.5 114.85
-        apply $rect m3 99.5 110.05 106.0 110.55
-        apply $rect m2 104.8 101.5 105.2 110.55
-        apply $rect via1 104.85 101.55 105.15 102.05
-        apply $rect via2 104.85 110.1 105.15 110.5
-        apply $device cap_cmim cap_start 101.0 121.0 {w 25 l 25}
-        apply $rect m6 110.5 114.35 114.5 122.5
+        apply $row sg13_lv_nmos m4_replica 0.3 2.5 100.0 74.0 1.0 {m} {m {vg4 vss}} {vg4 79.9 vss 72.0} 1
+        rect m1 100.0 76.4 100.3 76.825
+        rect m1 100.0 76.615 100.64 76.825
+        rect m3 99.5 71.75 103.0 72.25
+        rect m2 102.2 61.0 102.8 72.25
+        rect via2 102.25 71.8 102.75 72.2
+        rect via1 102.25 61.05 102.75 61.45
+        apply $row sg13_lv_nmos start 0.5 1.0 100.0 112.0 1.0 {s} {s {pgate vss}} {pgate 118.0 vss 110.3} 1
+        apply $row sg13_lv_nmos start_off 0.5 1.0 103.0 112.0 1.0 {o} {o {kick vss}} {kick 114.6 vss 110.3} 1
+        rect via1 100.49 113.12 100.69 113.32
+        rect m2 100.49 112.9 100.69 113.65
+        rect via2 100.49 113.2 100.69 113.6
+        rect m3 100.44 113.1 100.74 114.85
+        rect via1 103.49 113.12 103.69 113.32
+        rect m2 103.49 112.9 103.69 117.25
+        rect via2 103.49 116.8 103.69 117.2
+        rect m3 99.5 114.35 114.5 114.85
+        rect m3 99.5 110.05 106.0 110.55
+        rect m2 104.8 101.5 105.2 110.55
+        rect via1 104.85 101.55 105.15 102.05
+        rect via2 104.85 110.1 105.15 110.5
+        device cap_cmim cap_start 101.0 121.0 {w 25 l 25}
+        rect m6 110.5 114.35 114.5 122.5
         apply $stack 3 6 110.5 114.35 114.5 119.0
-        apply $rect m5 127.0 125.0 130.0 140.0
+        rect m5 127.0 125.0 130.0 140.0
         apply $stack 2 5 128.0 125.0 130.0 140.0
 
         # BIAS: RESISTORS
         # xcascode_res is drawn as three 20 um bars in series.
-        apply $device rppd degen 106.0 66.0 {w 4 l 32 bar 0 guard 0}
-        apply $rect m2 107.5 98.5 108.5 103.25
-        apply $rect via2 107.6 102.8 108.4 103.2
-        apply $rect m2 107.5 61.0 108.5 66.4
-        apply $rect via1 107.6 61.05 108.4 61.45
+        device rppd degen 106.0 66.0 {w 4 l 32 bar 0 guard 0}
+        rect m2 107.5 98.5 108.5 103.25
+        rect via2 107.6 102.8 108.4 103.2
+        rect m2 107.5 61.0 108.5 66.4
+        rect via1 107.6 61.05 108.4 61.45
         foreach {name x} {cascode_res0 113.0 cascode_res1 115.0 cascode_res2 117.0} {
-            apply $device rppd $name $x 70.0 {w 0.5 l 20 bar 0 guard 0}
+            device rppd $name $x 70.0 {w 0.5 l 20 bar 0 guard 0}
         }
-        apply $rect m2 113.07 90.48 113.43 109.25
-        apply $rect via2 113.1 108.8 113.4 109.2
-        apply $rect m2 113.07 70.0 115.43 70.375
-        apply $rect m2 115.07 90.485 117.43 90.86
-        apply $rect m2 117.07 61.0 117.43 70.375
-        apply $rect via1 117.1 61.05 117.4 61.45
+        rect m2 113.07 90.48 113.43 109.25
+        rect via2 113.1 108.8 113.4 109.2
+        rect m2 113.07 70.0 115.43 70.375
+        rect m2 115.07 90.485 117.43 90.86
+        rect m2 117.07 61.0 117.43 70.375
+        rect via1 117.1 61.05 117.4 61.45
 
         # BIAS: DECOUPLING
         # Four 22 um units for each 2.9 pF. vg4 leaves on its metal4 band under the vg1 units.
         foreach {name x y} {cap_vg4_0 8.0 9.5 cap_vg4_1 31.7 9.5 cap_vg4_2 8.0 33.2 cap_vg4_3 31.7 33.2
                             cap_vg1_0 62.0 9.5 cap_vg1_1 85.7 9.5 cap_vg1_2 62.0 33.2 cap_vg1_3 85.7 33.2} {
-            apply $device cap_cmim $name $x $y {w 22 l 22}
+            device cap_cmim $name $x $y {w 22 l 22}
         }
         foreach x0 {8.0 62.0} {
-            apply $rect m5 $x0 9.5 [expr {$x0 + 46.9}] 56.4
-            apply $rect m6 [expr {$x0 + 0.8}] 31.9 [expr {$x0 + 46.1}] 34.0
-            apply $rect m6 [expr {$x0 + 22.4}] 10.3 [expr {$x0 + 24.5}] 55.6
+            rect m5 $x0 9.5 [expr {$x0 + 46.9}] 56.4
+            rect m6 [expr {$x0 + 0.8}] 31.9 [expr {$x0 + 46.1}] 34.0
+            rect m6 [expr {$x0 + 22.4}] 10.3 [expr {$x0 + 24.5}] 55.6
         }
-        apply $rect m6 53.5 17.0 59.5 25.0
+        rect m6 53.5 17.0 59.5 25.0
         apply $stack 4 6 56.0 17.0 59.5 25.0
-        apply $rect m4 56.0 20.0 140.0 22.0
-        apply $rect m6 91.0 55.0 97.0 60.5
+        rect m4 56.0 20.0 140.0 22.0
+        rect m6 91.0 55.0 97.0 60.5
         apply $stack 4 6 91.0 58.0 97.0 60.5
         apply $jumper 94.5 59.25 157.0 80.9
         apply $jumper 98.0 21.0 79.9
-        apply $rect m5 5.0 15.0 8.5 50.0
+        rect m5 5.0 15.0 8.5 50.0
         apply $stack 2 5 5.0 15.0 7.0 50.0
-        apply $rect m5 108.5 30.0 135.0 50.0
+        rect m5 108.5 30.0 135.0 50.0
         apply $stack 2 5 133.0 30.0 135.0 50.0
 
         # BIAS: SUPPLIES AND TIE RING
-        apply $rect m2 128.0 64.5 130.0 239.5
-        foreach {y1 y2} {64.6 66.4 97.6 99.4 232.5 239.5} {apply $rect via2 128.1 $y1 129.9 $y2}
+        rect m2 128.0 64.5 130.0 239.5
+        foreach {y1 y2} {64.6 66.4 97.6 99.4 232.5 239.5} {rect via2 128.1 $y1 129.9 $y2}
         foreach x {5.0 133.0} {
-            apply $rect m2 $x 0.5 [expr {$x + 2.0}] 61.5
-            apply $rect via1 [expr {$x + 0.1}] 61.05 [expr {$x + 1.9}] 61.45
-            apply $rect via2 [expr {$x + 0.1}] 0.5 [expr {$x + 1.9}] 7.5
+            rect m2 $x 0.5 [expr {$x + 2.0}] 61.5
+            rect via1 [expr {$x + 0.1}] 61.05 [expr {$x + 1.9}] 61.45
+            rect via2 [expr {$x + 0.1}] 0.5 [expr {$x + 1.9}] 7.5
         }
-        apply $ring $rect 5.0 61.0 136.0 151.0
+        apply $ring 5.0 61.0 136.0 151.0
     }
 
     # PINS
@@ -442,26 +443,16 @@ proc draw_input {{cell isalna_input}} {
 proc draw_bank_unit {{cell isalna_bank_unit}} {
     load $cell
     box values 0 0 0 0
-    set rect {{layers x1 y1 x2 y2} {
-        box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-            [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-        foreach layer $layers {paint $layer}
-    }}
-    set device {{generator name x y params} {
-        box position ${x}um ${y}um
-        magic::gencell sg13g2::$generator $name \
-            {*}[dict merge [sg13g2::${generator}_defaults] {doports 0} $params]
-    }}
 
     # x from the column centre, y as in the bank cell
     set switch_y 198.0
     set pullup_y 219.5
 
     # DEVICES
-    apply $device cap_cmim unit_cap -6.25 194.75 {w 11.3 l 11.3}
-    apply $device sg13_lv_nmos switch -3.21 [expr {$switch_y - 2.62}] \
+    device cap_cmim unit_cap -6.25 194.75 {w 11.3 l 11.3}
+    device sg13_lv_nmos switch -3.21 [expr {$switch_y - 2.62}] \
         {w 4.5 l 0.13 nf 12 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-    apply $device sg13_lv_pmos pullup -0.46 [expr {$pullup_y - 5.68}] \
+    device sg13_lv_pmos pullup -0.46 [expr {$pullup_y - 5.68}] \
         {w 0.15 l 10 nf 1 viasrc 0 viadrn 0 viagate 0}
     select cell pullup
     rotate 90
@@ -472,30 +463,30 @@ proc draw_bank_unit {{cell isalna_bank_unit}} {
     for {set strip 0} {$strip <= 12} {incr strip} {
         set x [expr {($strip - 6) * 0.51}]
         if {$strip % 2 == 0} {
-            apply $rect via1 [expr {$x - 0.13}] [expr {$switch_y + 0.35}] [expr {$x + 0.13}] [expr {$switch_y + 2.05}]
+            rect via1 [expr {$x - 0.13}] [expr {$switch_y + 0.35}] [expr {$x + 0.13}] [expr {$switch_y + 2.05}]
         } else {
-            apply $rect via1 [expr {$x - 0.13}] [expr {$switch_y - 2.05}] [expr {$x + 0.13}] [expr {$switch_y - 0.35}]
+            rect via1 [expr {$x - 0.13}] [expr {$switch_y - 2.05}] [expr {$x + 0.13}] [expr {$switch_y - 0.35}]
         }
     }
-    apply $rect m2 -3.25 [expr {$switch_y + 0.3}] 3.25 [expr {$switch_y + 2.1}]
-    apply $rect via2 -3.1 [expr {$switch_y + 0.45}] 3.1 [expr {$switch_y + 1.95}]
+    rect m2 -3.25 [expr {$switch_y + 0.3}] 3.25 [expr {$switch_y + 2.1}]
+    rect via2 -3.1 [expr {$switch_y + 0.45}] 3.1 [expr {$switch_y + 1.95}]
 
     # sw up to the bottom plate
-    apply $rect {m2 m3 m4} -3.25 [expr {$switch_y - 2.1}] 3.25 [expr {$switch_y - 0.3}]
-    apply $rect {via2 via3 via4} -3.1 [expr {$switch_y - 1.95}] 3.1 [expr {$switch_y - 0.45}]
-    apply $rect m2 3.25 [expr {$switch_y - 2.1}] 4.35 [expr {$switch_y - 0.3}]
+    rect {m2 m3 m4} -3.25 [expr {$switch_y - 2.1}] 3.25 [expr {$switch_y - 0.3}]
+    rect {via2 via3 via4} -3.1 [expr {$switch_y - 1.95}] 3.1 [expr {$switch_y - 0.45}]
+    rect m2 3.25 [expr {$switch_y - 2.1}] 4.35 [expr {$switch_y - 0.3}]
 
     # top plate up to the tank band
-    apply $rect via6 -4.95 196.5 4.95 205.5
+    rect via6 -4.95 196.5 4.95 205.5
 
     # SWITCH GATE
     # The riser runs down across all three trim buses; the bank cell drops a via on its own bus.
-    apply $rect m2 -4.35 185.9 -3.85 [expr {$pullup_y + 0.4}]
+    rect m2 -4.35 185.9 -3.85 [expr {$pullup_y + 0.4}]
     foreach side {1 -1} {
         set y [expr {$switch_y + $side * 2.47}]
-        apply $rect m1 -4.35 [expr {$y - 0.25}] -3.85 [expr {$y + 0.25}]
-        apply $rect m1 -3.85 [expr {$y - 0.08}] -3.0 [expr {$y + 0.08}]
-        apply $rect via1 -4.3 [expr {$y - 0.2}] -3.9 [expr {$y + 0.2}]
+        rect m1 -4.35 [expr {$y - 0.25}] -3.85 [expr {$y + 0.25}]
+        rect m1 -3.85 [expr {$y - 0.08}] -3.0 [expr {$y + 0.08}]
+        rect via1 -4.3 [expr {$y - 0.2}] -3.9 [expr {$y + 0.2}]
     }
 
     # PULL-UP
@@ -504,28 +495,23 @@ proc draw_bank_unit {{cell isalna_bank_unit}} {
         set inner [expr {$pullup_y + $side * 5.09}]
         set outer [expr {$pullup_y + $side * 5.7}]
         set far [expr {$pullup_y + $side * 6.4}]
-        apply $rect m1 -0.08 $inner 0.08 $outer
-        apply $rect m1 -0.3 [expr {$pullup_y + $side * 5.65}] 0.3 $far
-        apply $rect via1 -0.2 [expr {$pullup_y + $side * 5.75}] 0.2 [expr {$pullup_y + $side * 6.3}]
+        rect m1 -0.08 $inner 0.08 $outer
+        rect m1 -0.3 [expr {$pullup_y + $side * 5.65}] 0.3 $far
+        rect via1 -0.2 [expr {$pullup_y + $side * 5.75}] 0.2 [expr {$pullup_y + $side * 6.3}]
     }
-    apply $rect m2 -0.3 [expr {$pullup_y - 6.4}] 4.35 [expr {$pullup_y - 5.65}]
-    apply $rect m2 3.85 [expr {$switch_y - 2.1}] 4.35 [expr {$pullup_y - 5.65}]
-    apply $rect m2 -0.3 [expr {$pullup_y + 5.65}] 0.3 234.6
-    apply $rect via1 -0.2 226.7 0.2 227.3
-    apply $rect via2 -0.25 232.6 0.25 234.5
-    apply $rect m1 -4.35 [expr {$pullup_y - 0.25}] -0.225 [expr {$pullup_y + 0.25}]
-    apply $rect via1 -4.3 [expr {$pullup_y - 0.2}] -3.9 [expr {$pullup_y + 0.2}]
+    rect m2 -0.3 [expr {$pullup_y - 6.4}] 4.35 [expr {$pullup_y - 5.65}]
+    rect m2 3.85 [expr {$switch_y - 2.1}] 4.35 [expr {$pullup_y - 5.65}]
+    rect m2 -0.3 [expr {$pullup_y + 5.65}] 0.3 234.6
+    rect via1 -0.2 226.7 0.2 227.3
+    rect via2 -0.25 232.6 0.25 234.5
+    rect m1 -4.35 [expr {$pullup_y - 0.25}] -0.225 [expr {$pullup_y + 0.25}]
+    rect via1 -4.3 [expr {$pullup_y - 0.2}] -3.9 [expr {$pullup_y + 0.2}]
 }
 
 proc draw_bank {{cell isalna_bank}} {
     draw_bank_unit
     load $cell
     box values 0 0 0 0
-    set rect {{layers x1 y1 x2 y2} {
-        box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-            [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-        foreach layer $layers {paint $layer}
-    }}
     set width 100.0
     set height 240.0
     set pitch 13.3
@@ -534,32 +520,32 @@ proc draw_bank {{cell isalna_bank}} {
     set trunk_x {47.0 49.0 51.0}
 
     # RAILS AND VSS PLANE
-    apply $rect m3 0 0 $width 8
-    apply $rect m3 0 [expr {$height - 8}] $width $height
-    apply $rect m3 3 8 [expr {$width - 3}] 231
+    rect m3 0 0 $width 8
+    rect m3 0 [expr {$height - 8}] $width $height
+    rect m3 3 8 [expr {$width - 3}] 231
     # Slots keep every piece of the plane under the 30 um width that needs slits.
     foreach {x1 y1 x2 y2} {27 8 27.8 229  72.2 8 73 229  49.6 8 50.4 195.3  49.6 200.6 50.4 229} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         erase m3
     }
-    apply $rect m4 0 20 $width 22
+    rect m4 0 20 $width 22
 
     # TIE RING
     foreach {x1 y1 x2 y2} {3.1 1 96.9 1.8  3.1 238.2 96.9 239  3.1 1 3.9 239  96.1 1 96.9 239} {
-        apply $rect {psd m1} $x1 $y1 $x2 $y2
-        apply $rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+        rect {psd m1} $x1 $y1 $x2 $y2
+        rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
     }
-    foreach {x1 x2} {5 44  55 95} {apply $rect {via1 via2} $x1 1.1 $x2 1.7}
-    foreach {x1 x2} {3.2 3.8  96.2 96.8} {apply $rect {via1 via2} $x1 10 $x2 229}
+    foreach {x1 x2} {5 44  55 95} {rect {via1 via2} $x1 1.1 $x2 1.7}
+    foreach {x1 x2} {3.2 3.8  96.2 96.8} {rect {via1 via2} $x1 10 $x2 229}
 
     # tie row under the switches
-    apply $rect {psd m1} 5 192.6 95 193.4
-    apply $rect psc 5.17 192.77 94.83 193.23
+    rect {psd m1} 5 192.6 95 193.4
+    rect psc 5.17 192.77 94.83 193.23
 
     # PULL-UP WELL
-    apply $rect nwell 5.5 212.5 94.5 228.0
-    apply $rect {nsd m1} 6 226.5 94 227.5
-    apply $rect nsc 6.17 226.67 93.83 227.33
+    rect nwell 5.5 212.5 94.5 228.0
+    rect {nsd m1} 6 226.5 94 227.5
+    rect nsc 6.17 226.67 93.83 227.33
 
     # BANK UNITS
     # Order 2 1 2 0 2 1 2 puts each bit's units symmetric about the centre.
@@ -568,10 +554,10 @@ proc draw_bank {{cell isalna_bank}} {
         set x [expr {$width / 2 + ($column - 3) * $pitch}]
         box position ${x}um 0um
         getcell isalna_bank_unit child 0 0
-        apply $rect via1 [expr {$x - 4.3}] [expr {[lindex $bus_y $bit] + 0.05}] \
+        rect via1 [expr {$x - 4.3}] [expr {[lindex $bus_y $bit] + 0.05}] \
             [expr {$x - 3.9}] [expr {[lindex $bus_y $bit] + 0.45}]
-        apply $rect {via1 via2} [expr {$x + 0.6}] 192.7 [expr {$x + 2.4}] 193.3
-        apply $rect m2 [expr {$x + 0.5}] 192.6 [expr {$x + 2.5}] 193.4
+        rect {via1 via2} [expr {$x + 0.6}] 192.7 [expr {$x + 2.4}] 193.3
+        rect m2 [expr {$x + 0.5}] 192.6 [expr {$x + 2.5}] 193.4
         # The plane stays out from under the bottom plate but for the switch source row.
         foreach {y1 y2} {194.15 198.3  200.1 207.85} {
             box values [expr {$x - 5.5}]um ${y1}um [expr {$x + 5.5}]um ${y2}um
@@ -586,9 +572,9 @@ proc draw_bank {{cell isalna_bank}} {
         set y [lindex $bus_y $bit]
         set x [lindex $trunk_x $bit]
         set ends [lsort -real [concat $risers($bit) $x [expr {$x + 0.5}]]]
-        apply $rect m1 [lindex $ends 0] $y [lindex $ends end] [expr {$y + 0.5}]
-        apply $rect m2 $x 0 [expr {$x + 0.5}] [expr {$y + 0.5}]
-        apply $rect via1 [expr {$x + 0.05}] [expr {$y + 0.05}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+        rect m1 [lindex $ends 0] $y [lindex $ends end] [expr {$y + 0.5}]
+        rect m2 $x 0 [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect via1 [expr {$x + 0.05}] [expr {$y + 0.05}] [expr {$x + 0.45}] [expr {$y + 0.45}]
     }
 
     # FIXED CAPACITORS
@@ -600,20 +586,20 @@ proc draw_bank {{cell isalna_bank}} {
         box position [expr {$x - $half - 0.6}]um 208um
         magic::gencell sg13g2::cap_cmim fixed_cap$unit \
             {*}[dict merge [sg13g2::cap_cmim_defaults] [list doports 0 w $side l $side]]
-        apply $rect via6 [expr {$x - $half + 0.235}] 208.85 [expr {$x + $half - 0.235}] [expr {208.6 + $side - 0.27}]
+        rect via6 [expr {$x - $half + 0.235}] 208.85 [expr {$x + $half - 0.235}] [expr {208.6 + $side - 0.27}]
         foreach y [list 209.0 [expr {208.6 + $side / 2 - 0.5}] [expr {208.6 + $side - 0.87}]] {
-            apply $rect {m4 via3 via4} [expr {$x - $half + 0.07}] $y [expr {$x + $half - 0.07}] [expr {$y + 1.0}]
+            rect {m4 via3 via4} [expr {$x - $half + 0.07}] $y [expr {$x + $half - 0.07}] [expr {$y + 1.0}]
         }
     }
 
     # TANK
     # One tab over each fixed capacitor, as a single sheet would need slits.
-    apply $rect m7 0 196 $width 206
+    rect m7 0 196 $width 206
     foreach unit {0 1 2 3} {
         set x [expr {$width / 2 + ($unit - 1.5) * 23}]
-        apply $rect m7 [expr {$x - 10.0}] 206 [expr {$x + 10.0}] 231
+        rect m7 [expr {$x - 10.0}] 206 [expr {$x + 10.0}] 231
     }
-    apply $rect m7 30 231 70 $height
+    rect m7 30 231 70 $height
 
     # PINS
     foreach {name layer x1 y1 x2 y2} [list \
@@ -631,10 +617,6 @@ proc draw_bank {{cell isalna_bank}} {
 }
 
 proc draw_output {} {
-    set rect {{layer x1 y1 x2 y2} {
-        box values $x1 $y1 $x2 $y2
-        paint $layer
-    }}
     # A kit device with its own origin at cx cy
     set place {{device name params cx cy} {
         box values 0 0 0 0
@@ -676,12 +658,12 @@ proc draw_output {} {
     # BUFFER
     load isalna_buffer
     set width 80
-    apply $rect metal3 0 0 $width 8
-    apply $rect metal3 0 [expr {$height - 8}] $width $height
+    rect metal3 0 0 $width 8
+    rect metal3 0 [expr {$height - 8}] $width $height
     apply $ring 3 3.5 77.8 228.5 2.0
-    apply $rect metal2 5 3.6 76 5.4
-    apply $rect via1 5 3.7 76 4.2
-    apply $rect via2 5 4.8 76 5.3
+    rect metal2 5 3.6 76 5.4
+    rect via1 5 3.7 76 4.2
+    rect via2 5 4.8 76 5.3
 
     # Follower: few wide fingers, since each extracted RF finger is simulated on its own
     set fingers 12
@@ -695,17 +677,17 @@ proc draw_output {} {
     set bottom [expr {$cy - $finger / 2.0}]
 
     # gate, contacted at both ends, up to the tank band
-    apply $rect metal2 [expr {$cx - $half - 1.1}] [expr {$bottom - 0.32}] [expr {$cx - $half - 0.6}] [expr {$top + 0.32}]
+    rect metal2 [expr {$cx - $half - 1.1}] [expr {$bottom - 0.32}] [expr {$cx - $half - 0.6}] [expr {$top + 0.32}]
     foreach y [list [expr {$top + 0.12}] [expr {$bottom - 0.32}]] {
-        apply $rect metal2 [expr {$cx - $half - 1.1}] $y [expr {$cx - $half}] [expr {$y + 0.2}]
+        rect metal2 [expr {$cx - $half - 1.1}] $y [expr {$cx - $half}] [expr {$y + 0.2}]
     }
-    apply $rect metal2 3.5 [expr {$cy - 2}] [expr {$cx - $half - 0.6}] [expr {$cy + 2}]
+    rect metal2 3.5 [expr {$cy - 2}] [expr {$cx - $half - 0.6}] [expr {$cy + 2}]
     apply $stack 3.5 [expr {$cy - 2.5}] 7.5 [expr {$cy + 2.5}] 2 7
-    apply $rect metal7 0 196 7.5 206
+    rect metal7 0 196 7.5 206
 
     # drain straps to vdd, source straps to fo
     set bar [expr {$cx + $half + 0.6}]
-    apply $rect metal3 $bar [expr {$bottom + 0.2}] [expr {$bar + 2}] $height
+    rect metal3 $bar [expr {$bottom + 0.2}] [expr {$bar + 2}] $height
     set straps [expr {$finger >= 8 ? 4 : 2}]
     set step [expr {($finger - 0.4 + 0.45) / $straps}]
     for {set strap 0} {$strap < $straps} {incr strap} {
@@ -713,19 +695,19 @@ proc draw_output {} {
         set y2 [expr {$y1 + $step - 0.45}]
         set drain [expr {$strap % 2 == 0}]
         if {$drain} {
-            apply $rect metal3 [expr {$cx - $half - 0.1}] $y1 $bar $y2
+            rect metal3 [expr {$cx - $half - 0.1}] $y1 $bar $y2
         } else {
-            apply $rect metal3 [expr {$cx - $half - 0.1}] $y1 [expr {$cx + $half + 0.1}] $y2
-            apply $rect via3 [expr {$cx - $half}] [expr {$y1 + 0.2}] [expr {$cx + $half}] [expr {$y2 - 0.2}]
+            rect metal3 [expr {$cx - $half - 0.1}] $y1 [expr {$cx + $half + 0.1}] $y2
+            rect via3 [expr {$cx - $half}] [expr {$y1 + 0.2}] [expr {$cx + $half}] [expr {$y2 - 0.2}]
         }
         for {set k [expr {$drain ? 0 : 1}]} {$k <= $fingers} {incr k 2} {
             set x [expr {$cx - $half + 0.51 * $k}]
-            apply $rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.1}] [expr {$x + 0.1}] [expr {$y2 - 0.1}]
+            rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.1}] [expr {$x + 0.1}] [expr {$y2 - 0.1}]
         }
     }
-    apply $rect metal4 [expr {$cx - $half - 0.1}] [expr {$bottom + 0.2}] [expr {$cx + $half + 0.1}] [expr {$top - 0.2}]
+    rect metal4 [expr {$cx - $half - 0.1}] [expr {$bottom + 0.2}] [expr {$cx + $half + 0.1}] [expr {$top - 0.2}]
     apply $stack [expr {$cx - $half + 0.3}] [expr {$bottom + 0.5}] [expr {$cx + $half - 0.3}] [expr {$top - 0.5}] 4 6
-    apply $rect metal6 [expr {$cx - $half}] 185 [expr {$cx + $half}] [expr {$top - 0.2}]
+    rect metal6 [expr {$cx - $half}] 185 [expr {$cx + $half}] [expr {$top - 0.2}]
 
     # Output coupling: six 28.58 um units for 4901 um2 against 4900
     set unit 28.58
@@ -737,43 +719,43 @@ proc draw_output {} {
             set unit_y [expr {96 + $plate / 2.0 + $pitch * $j}]
             apply $place cap_cmim cout$i$j [list w $unit l $unit] $unit_x $unit_y
             if {$i == 0} {
-                apply $rect metal6 [expr {$unit_x + 10}] [expr {$unit_y - 3}] [expr {$unit_x + $pitch - 10}] [expr {$unit_y + 3}]
-                apply $rect metal5 [expr {$unit_x + 10}] [expr {$unit_y - 5}] [expr {$unit_x + $pitch - 10}] [expr {$unit_y + 5}]
+                rect metal6 [expr {$unit_x + 10}] [expr {$unit_y - 3}] [expr {$unit_x + $pitch - 10}] [expr {$unit_y + 3}]
+                rect metal5 [expr {$unit_x + 10}] [expr {$unit_y - 5}] [expr {$unit_x + $pitch - 10}] [expr {$unit_y + 5}]
             }
             if {$j < 2} {
-                apply $rect metal6 [expr {$unit_x - 3}] [expr {$unit_y + 10}] [expr {$unit_x + 3}] [expr {$unit_y + $pitch - 10}]
-                apply $rect metal5 [expr {$unit_x - 5}] [expr {$unit_y + 10}] [expr {$unit_x + 5}] [expr {$unit_y + $pitch - 10}]
+                rect metal6 [expr {$unit_x - 3}] [expr {$unit_y + 10}] [expr {$unit_x + 3}] [expr {$unit_y + $pitch - 10}]
+                rect metal5 [expr {$unit_x - 5}] [expr {$unit_y + 10}] [expr {$unit_x + 5}] [expr {$unit_y + $pitch - 10}]
             }
         }
     }
     set out_y [expr {96 + $plate / 2.0 + $pitch}]
-    apply $rect metal5 [expr {8 + $pitch + $plate - 1}] [expr {$out_y - 5}] 75.5 [expr {$out_y + 5}]
+    rect metal5 [expr {8 + $pitch + $plate - 1}] [expr {$out_y - 5}] 75.5 [expr {$out_y + 5}]
     apply $stack 70.5 [expr {$out_y - 5}] 75.5 [expr {$out_y + 5}] 5 7
-    apply $rect metal7 70.5 [expr {$out_y - 5}] $width [expr {$out_y + 5}]
+    rect metal7 70.5 [expr {$out_y - 5}] $width [expr {$out_y + 5}]
 
     # Current sink
     set sink_x 24.0
     set sink_y 15.0
     apply $place sg13_lv_nmos m4 {w 2.5 l 0.3 nf 40 conn_gates 1} $sink_x $sink_y
     set sink_half 13.6
-    apply $rect metal3 [expr {$sink_x - $sink_half - 0.3}] 0 [expr {$sink_x + $sink_half + 0.3}] [expr {$sink_y - 0.45}]
-    apply $rect metal3 [expr {$sink_x - $sink_half - 0.3}] [expr {$sink_y + 0.15}] 41.5 [expr {$sink_y + 1.1}]
+    rect metal3 [expr {$sink_x - $sink_half - 0.3}] 0 [expr {$sink_x + $sink_half + 0.3}] [expr {$sink_y - 0.45}]
+    rect metal3 [expr {$sink_x - $sink_half - 0.3}] [expr {$sink_y + 0.15}] 41.5 [expr {$sink_y + 1.1}]
     for {set k 0} {$k <= 40} {incr k} {
         set x [expr {$sink_x - $sink_half + 0.68 * $k}]
         if {$k % 2 == 0} {
-            apply $rect via2 [expr {$x - 0.1}] [expr {$sink_y - 1.05}] [expr {$x + 0.1}] [expr {$sink_y - 0.55}]
+            rect via2 [expr {$x - 0.1}] [expr {$sink_y - 1.05}] [expr {$x + 0.1}] [expr {$sink_y - 0.55}]
         } else {
-            apply $rect via2 [expr {$x - 0.1}] [expr {$sink_y + 0.25}] [expr {$x + 0.1}] [expr {$sink_y + 1.05}]
+            rect via2 [expr {$x - 0.1}] [expr {$sink_y + 0.25}] [expr {$x + 0.1}] [expr {$sink_y + 1.05}]
         }
     }
     apply $stack 41 11 49 19 3 6
-    apply $rect metal6 41 11 49 97.5
+    rect metal6 41 11 49 97.5
 
     # sink gate to the vg4 band
-    apply $rect metal2 6.5 [expr {$sink_y + 1.37}] [expr {$sink_x - $sink_half}] [expr {$sink_y + 1.57}]
-    apply $rect metal2 6.5 [expr {$sink_y + 1.37}] 7.5 22
+    rect metal2 6.5 [expr {$sink_y + 1.37}] [expr {$sink_x - $sink_half}] [expr {$sink_y + 1.57}]
+    rect metal2 6.5 [expr {$sink_y + 1.37}] 7.5 22
     apply $stack 6.5 20 7.5 22 2 4
-    apply $rect metal4 0 20 7.5 22
+    rect metal4 0 20 7.5 22
 
     # buffer ports
     foreach {name layer x1 y1 x2 y2} [list \
@@ -790,13 +772,13 @@ proc draw_output {} {
 
     # DETECTOR
     load isalna_detector
-    apply $rect metal3 80 0 140 8
-    apply $rect metal3 80 [expr {$height - 8}] 140 $height
+    rect metal3 80 0 140 8
+    rect metal3 80 [expr {$height - 8}] 140 $height
     apply $ring 83 3.5 137 228.5 2.0
     foreach {x1 x2} {84 89.8 94 136} {
-        apply $rect metal2 $x1 3.6 $x2 5.4
-        apply $rect via1 $x1 3.7 $x2 4.2
-        apply $rect via2 $x1 4.8 $x2 5.3
+        rect metal2 $x1 3.6 $x2 5.4
+        rect via1 $x1 3.7 $x2 4.2
+        rect via2 $x1 4.8 $x2 5.3
     }
 
     # Tracks: metal3 lines that the strips of each row drop to on metal2
@@ -817,8 +799,8 @@ proc draw_output {} {
     }}
     set drop {{x y1 y2} {
         upvar 1 rect rect reach reach spans spans
-        apply $rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.2}]
-        apply $rect via2 [expr {$x - 0.1}] [expr {$y2 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+        rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.2}]
+        rect via2 [expr {$x - 0.1}] [expr {$y2 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
         apply $reach $y2 $x
     }}
 
@@ -855,7 +837,7 @@ proc draw_output {} {
         foreach net $strips {
             set x [expr {$cx - $nf * $pitch / 2.0 + $k * $pitch}]
             if {$w < 1} {
-                apply $rect via1 [expr {$x - 0.1}] [expr {$cy - 0.23}] [expr {$x + 0.1}] [expr {$cy - 0.03}]
+                rect via1 [expr {$x - 0.1}] [expr {$cy - 0.23}] [expr {$x + 0.1}] [expr {$cy - 0.03}]
                 apply $drop $x [expr {$cy - 0.18}] [dict get $below $net]
             } else {
                 apply $drop $x [expr {$cy - $w / 2.0}] [dict get $below $net]
@@ -863,30 +845,30 @@ proc draw_output {} {
             incr k
         }
         if {$nf > 1} {
-            apply $rect metal2 [expr {$cx - 0.36}] [expr {$cy + $w / 2.0}] [expr {$cx + 0.36}] [expr {$cy + $w / 2.0 + 0.27}]
+            rect metal2 [expr {$cx - 0.36}] [expr {$cy + $w / 2.0}] [expr {$cx + 0.36}] [expr {$cy + $w / 2.0 + 0.27}]
         }
         apply $drop $cx [expr {$cy + $w / 2.0 + 0.4}] [dict get $above $gate]
     }
 
     # wells: one for the vdd devices, one for xsf tied to its source
-    apply $rect nwell 98.8 212.6 126.8 225.0
-    apply $rect nsd 99.4 223.6 126.2 224.4
-    apply $rect metal1 99.4 223.6 126.2 224.4
-    apply $rect nsc 99.6 223.8 126.0 224.2
+    rect nwell 98.8 212.6 126.8 225.0
+    rect nsd 99.4 223.6 126.2 224.4
+    rect metal1 99.4 223.6 126.2 224.4
+    rect nsc 99.6 223.8 126.0 224.2
     foreach x {100 122} {
         apply $stack $x 223.6 [expr {$x + 2}] 224.4 1 3
-        apply $rect metal3 $x 223.6 [expr {$x + 2}] $height
+        rect metal3 $x 223.6 [expr {$x + 2}] $height
     }
-    apply $rect nwell 128.0 212.6 133.8 219.0
-    apply $rect nsd 132.6 213.5 133.4 217.5
-    apply $rect metal1 132.6 213.5 133.4 217.5
-    apply $rect nsc 132.8 213.7 133.2 217.3
-    apply $rect metal1 131.4 215.0 132.8 215.6
+    rect nwell 128.0 212.6 133.8 219.0
+    rect nsd 132.6 213.5 133.4 217.5
+    rect metal1 132.6 213.5 133.4 217.5
+    rect nsc 132.8 213.7 133.2 217.3
+    rect metal1 131.4 215.0 132.8 215.6
 
     # supplies of the rows
-    apply $rect metal4 97.5 211.45 98.1 235.0
-    apply $rect via3 97.6 211.45 98.0 211.75
-    apply $rect via3 97.6 233.0 98.0 235.0
+    rect metal4 97.5 211.45 98.1 235.0
+    rect via3 97.6 211.45 98.0 211.75
+    rect via3 97.6 233.0 98.0 235.0
     apply $reach 211.6 97.8
     apply $stack 83.0 205.6 83.8 206.4 1 3
     apply $reach 206.0 83.4
@@ -895,11 +877,11 @@ proc draw_output {} {
     set cy 11.5
     apply $place sg13_lv_nmos xpd [dict merge {w 0.5 l 0.13 nf 1 botc 0} $narrow] 114.5 $cy
     foreach x {114.245 114.755} {
-        apply $rect via1 [expr {$x - 0.1}] [expr {$cy - 0.23}] [expr {$x + 0.1}] [expr {$cy - 0.03}]
+        rect via1 [expr {$x - 0.1}] [expr {$cy - 0.23}] [expr {$x + 0.1}] [expr {$cy - 0.03}]
     }
-    apply $rect metal2 113.3 [expr {$cy - 0.3}] 114.345 [expr {$cy + 0.02}]
+    rect metal2 113.3 [expr {$cy - 0.3}] 114.345 [expr {$cy + 0.02}]
     apply $drop 113.4 [expr {$cy - 0.1}] 16.6
-    apply $rect metal2 114.655 5.4 114.855 [expr {$cy + 0.02}]
+    rect metal2 114.655 5.4 114.855 [expr {$cy + 0.02}]
     apply $drop 114.5 [expr {$cy + 0.65}] 13.6
 
     # Resistors, straight, each with its head toward its net
@@ -915,12 +897,12 @@ proc draw_output {} {
         apply $place rppd $name {w 0.5 l 5 bar 0 guard 0} $x 11.0
         apply $outline $x 11.0 0.5 5
         apply $drop $x 13.8 [dict get $bottom $net]
-        apply $rect metal1 [expr {$x - 0.23}] 5.3 [expr {$x + 0.23}] 8.4
-        apply $rect metal2 [expr {$x - 0.18}] 7.7 [expr {$x + 0.18}] 8.5
+        rect metal1 [expr {$x - 0.23}] 5.3 [expr {$x + 0.23}] 8.4
+        rect metal2 [expr {$x - 0.18}] 7.7 [expr {$x + 0.18}] 8.5
     }
     apply $place rppd xrl {w 1 l 170 bar 0 guard 0} 85.5 114.0
     apply $outline 85.5 114.0 1 170
-    apply $rect metal1 83.0 28.6 85.98 29.1
+    rect metal1 83.0 28.6 85.98 29.1
     apply $drop 85.5 199.3 210.0
     apply $place rppd xrbias {w 0.5 l 58 bar 0 guard 0} 96.5 53.0
     apply $outline 96.5 53.0 0.5 58
@@ -931,62 +913,62 @@ proc draw_output {} {
     property MASKHINTS_EXTBLOCK $hints
     units microns
     apply $drop 96.5 205.0 206.8
-    apply $rect metal2 96.32 82.0 96.68 84.8
-    apply $rect metal2 96.4 83.0 96.6 83.6
-    apply $rect via2 96.4 83.1 96.6 83.5
-    apply $rect metal3 95.1 82.9 96.8 83.7
-    apply $rect via3 95.2 83.1 95.6 83.5
+    rect metal2 96.32 82.0 96.68 84.8
+    rect metal2 96.4 83.0 96.6 83.6
+    rect via2 96.4 83.1 96.6 83.5
+    rect metal3 95.1 82.9 96.8 83.7
+    rect via3 95.2 83.1 95.6 83.5
 
     # Long lines up the column on metal4
     apply $stack 90.9 9.6 91.5 10.4 2 4
     apply $stack 92.3 9.6 92.9 10.4 2 4
-    apply $rect metal2 90.9 0 91.5 10.4
-    apply $rect metal2 92.3 0 92.9 10.4
+    rect metal2 90.9 0 91.5 10.4
+    rect metal2 92.3 0 92.9 10.4
     foreach {net x ends} {mirror 87.0 {} filt 88.4 {} en_b 89.8 {} test_en 91.2 10.0 test_out 92.6 10.0 bias 95.4 94.0} {
         set ys $ends
         foreach group [list $bottom $low $top $topgates $bottomgates] {
             if {[dict exists $group $net]} {
                 set y [dict get $group $net]
                 lappend ys $y
-                apply $rect via3 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+                rect via3 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
                 apply $reach $y $x
             }
         }
-        apply $rect metal4 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        rect metal4 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     }
     apply $reach 18.2 123.5
     dict for {y span} $spans {
         lassign $span a b
-        apply $rect metal3 [expr {$a - 0.3}] [expr {$y - 0.2}] [expr {$b + 0.3}] [expr {$y + 0.2}]
+        rect metal3 [expr {$a - 0.3}] [expr {$y - 0.2}] [expr {$b + 0.3}] [expr {$y + 0.2}]
     }
 
     # Caps: top plates reach their nets through TopVia1 pads beside the MIM
     apply $place cap_cmim xcdet {w 9.6 l 9.6} 105.0 36.0
-    apply $rect metal5 106.5 28.0 108.5 30.7
+    rect metal5 106.5 28.0 108.5 30.7
     apply $stack 106.5 27.8 108.5 29.2 3 5
-    apply $rect metal3 106.5 26.2 108.5 27.8
-    apply $rect metal6 84.0 33.0 101.0 39.0
+    rect metal3 106.5 26.2 108.5 27.8
+    rect metal6 84.0 33.0 101.0 39.0
     foreach y {42.0 67.0} {
         apply $place cap_cmim xcsd_$y {w 22.63 l 22.63} 123.5 $y
-        apply $rect metal5 135.2 [expr {$y - 4}] 137.0 [expr {$y + 4}]
+        rect metal5 135.2 [expr {$y - 4}] 137.0 [expr {$y + 4}]
         apply $stack 136.2 [expr {$y - 4}] 137.0 [expr {$y + 4}] 1 5
     }
-    apply $rect metal6 121.0 52.0 126.0 57.0
-    apply $rect metal3 122.5 18.0 124.5 28.5
+    rect metal6 121.0 52.0 126.0 57.0
+    rect metal3 122.5 18.0 124.5 28.5
     apply $stack 120.5 25.5 126.5 28.5 3 6
-    apply $rect metal6 121.0 25.5 126.0 32.0
+    rect metal6 121.0 25.5 126.0 32.0
     apply $place cap_cmim xcb {w 18 l 18} 109.6 92.0
     apply $stack 96.6 90.0 98.6 94.0 4 6
-    apply $rect metal6 96.6 90.5 101.5 93.5
-    apply $rect metal4 95.1 90.0 98.6 94.0
-    apply $rect metal5 119.0 90.0 137.0 94.0
+    rect metal6 96.6 90.5 101.5 93.5
+    rect metal4 95.1 90.0 98.6 94.0
+    rect metal5 119.0 90.0 137.0 94.0
     apply $stack 136.2 90.0 137.0 94.0 1 5
     apply $place cap_cmim xcf {w 18.6 l 18.6} 113.0 170.0
     apply $stack 99.0 168.0 101.0 172.0 3 6
-    apply $rect metal6 99.0 168.5 104.5 171.5
-    apply $rect metal3 88.1 169.0 101.0 171.0
-    apply $rect via3 88.2 169.2 88.6 170.8
-    apply $rect metal5 122.7 168.0 137.0 172.0
+    rect metal6 99.0 168.5 104.5 171.5
+    rect metal3 88.1 169.0 101.0 171.0
+    rect via3 88.2 169.2 88.6 170.8
+    rect metal5 122.7 168.0 137.0 172.0
     apply $stack 136.2 168.0 137.0 172.0 1 5
 
     # detector ports
@@ -1005,8 +987,8 @@ proc draw_output {} {
     box values 0 0 0 0
     getcell isalna_buffer child 0 0 parent 0 0
     getcell isalna_detector child 0 0 parent 0 0
-    apply $rect metal6 47.0 33.0 84.5 39.0
-    apply $rect metal7 79.0 [expr {$out_y - 5}] 140 [expr {$out_y + 5}]
+    rect metal6 47.0 33.0 84.5 39.0
+    rect metal7 79.0 [expr {$out_y - 5}] 140 [expr {$out_y + 5}]
     foreach {name layer x1 y1 x2 y2} [list \
             vss metal3 0 0 140 8 \
             vdd metal3 0 [expr {$height - 8}] 140 $height \

@@ -3,7 +3,7 @@
 signoff simulates an extracted rfmode transistor finger by finger, so the number of fingers drawn for M3 sets the cost of every bench that holds the buffer. M3 is drawn as 12 fingers of 10 um, with its gate contacted at both ends, and ip/buffer.spice now says ng=12 with the drawn junctions.
 
 ## Runs
-Each row is one rf run at tt with no mismatch (`signoff sim CONFIG rf --corner tt --samples 0`). The wall time is that of ngspice on one core of the shared machine. "Extracted" names the blocks that were given the layout drawn by layout/output.tcl, and the other blocks were simulated as schematics. The reading is the detector's at the chosen code, which was code 3, the best-S21 code, in every run.
+Each row is one rf run at tt with no mismatch, in a scratch configuration that is not kept. The wall time is that of ngspice on one core of the shared machine. "Extracted" names the blocks that were taken from their drawn layout (the output cell of layout/isalna_core.tcl), and the other blocks were simulated as schematics. The reading is the detector's at the chosen code, which was code 3, the best-S21 code, in every run.
 
 | M3 | Extracted | Wall time | S21 (dB) | S22 max (dB) | NF (dB) | Reading (mV) | Contrast (mV) |
 |---|---|---|---|---|---|---|---|
@@ -25,4 +25,4 @@ In the last run, which is the output cell extracted with the rest as schematics,
 Twelve fingers keep S22 within 0.25 dB of twenty and save 2.5 min on every rf run. Eight fingers would save another 1.2 min for 0.14 dB more of S22.
 
 ## Limits of these figures
-board/wires.spice still adds its estimates for fo and rf_out (5.9 and 6.7 fF) on top of the extracted wiring. The wall times move with the other work on the machine.
+These runs still added the schematic's wire estimates for fo and rf_out (5.9 and 6.7 fF) on top of the extracted wiring. The wall times move with the other work on the machine.

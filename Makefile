@@ -53,6 +53,7 @@ signoff: setup layout
 plot: setup layout
 	signoff sim signoff/isalna.toml rf --corner tt --samples 0
 	$(PYTHON) doc/plots/response.py build/signoff/isalna.sim.rf/spec/rf/tt doc/plots/response_tt.png
+	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/isalna_core.gds doc/plots/layout.png
 
 twotone-tt: setup layout
 	signoff sim signoff/isalna.toml twotone_transistor --corner tt

@@ -30,7 +30,7 @@ def main(folder, output):
     noise_axis.set_xlabel("frequency (GHz)")
     noise_axis.set_xlim(1.2, 2.0)
     noise_axis.set_ylim(0, 6)
-    figure.suptitle(f"isalna rf bench at {folder.name}, schematic, chosen code", fontsize=10)
+    figure.suptitle(f"isalna rf bench at {folder.name}, extracted core, chosen code", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

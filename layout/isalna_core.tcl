@@ -885,33 +885,18 @@ proc draw_output {} {
     apply $drop 114.5 [expr {$cy + 0.65}] 13.6
 
     # Resistors, straight, each with its head toward its net
-    # Magic writes rppd without its EXTBlock, so the cell carries it as a mask hint
-    set hints {}
-    set outline {{x cy w l} {
-        upvar 1 hints hints
-        foreach v [list [expr {$x - $w / 2.0 - 0.18}] [expr {$cy - $l / 2.0 - 0.61}] [expr {$x + $w / 2.0 + 0.18}] [expr {$cy + $l / 2.0 + 0.61}]] {
-            lappend hints [expr {round($v * 200)}]
-        }
-    }}
     foreach {name x net} {xrsb 102.0 src_bias xrsd 104.2 src_det xrss 106.4 src_sub} {
         apply $place rppd $name {w 0.5 l 5 bar 0 guard 0} $x 11.0
-        apply $outline $x 11.0 0.5 5
         apply $drop $x 13.8 [dict get $bottom $net]
         rect metal1 [expr {$x - 0.23}] 5.3 [expr {$x + 0.23}] 8.4
         rect metal2 [expr {$x - 0.18}] 7.7 [expr {$x + 0.18}] 8.5
     }
     apply $place rppd xrl {w 1 l 170 bar 0 guard 0} 85.5 114.0
-    apply $outline 85.5 114.0 1 170
     rect metal1 83.0 28.6 85.98 29.1
     apply $drop 85.5 199.3 210.0
     apply $place rppd xrbias {w 0.5 l 58 bar 0 guard 0} 96.5 53.0
-    apply $outline 96.5 53.0 0.5 58
     apply $drop 96.5 23.7 26.4
     apply $place rppd xrref {w 0.5 l 120 bar 0 guard 0} 96.5 144.8
-    apply $outline 96.5 144.8 0.5 120
-    units internal
-    property MASKHINTS_EXTBLOCK $hints
-    units microns
     apply $drop 96.5 205.0 206.8
     rect metal2 96.32 82.0 96.68 84.8
     rect metal2 96.4 83.0 96.6 83.6

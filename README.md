@@ -65,9 +65,9 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 
 ## Run time
 
-One rf run at tt on the extracted core took 18 min 30 s (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, with four other jobs on the machine), against 83 s for the schematic with the RF model. In the CI run below, with eight runs sharing 8 cores, the rf runs took 21 to 24 minutes, and slow_cold took 30 minutes. The rf bench therefore has 60 minutes before signoff stops it (doc/notes/rf-run-time.md). Most of the time goes into the 295 MOS fingers of the extracted netlist, 28 of them with the RF model.
+One rf run at tt on the extracted core took 18 min 30 s (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, with four other jobs on the machine), against 83 s for the schematic with the RF model. In the CI run below, with eight runs sharing 8 cores, the rf runs took 21 to 24 minutes, and slow_cold took 31 min 20 s. The rf bench therefore has 60 minutes before signoff stops it (doc/notes/rf-run-time.md). Most of the time goes into the 295 MOS fingers of the extracted netlist, 28 of them with the RF model.
 
-The whole CI run (`.ci/run` on a clean clone of commit "Give the rf and two-tone benches an hour on the extracted core", with ../shared beside it and an empty HOME: installs, tests, the LU.b check and the sign-off runs) took 54 min 22 s on 8 cores, against the 30 minutes aimed at. signoff/isalna.toml ended SIGNOFF OPEN with iip3 and model_s21 open as not built, and signoff/isalna_core.toml ended SIGNOFF PASS. Both planted faults were caught: the start-up that never releases failed the startup row, and the slip in the bank order failed LVS.
+The whole CI run (`.ci/run` on a clean clone of commit "Drop the output cell's own EXTBlock hints", with ../shared beside it and an empty HOME: installs, tests, the LU.b check and the sign-off runs) took 57 min 8 s on 8 cores, against the 30 minutes aimed at. An earlier CI run, on the commit before it, took 54 min 22 s and gave the same figures. signoff/isalna.toml ended SIGNOFF OPEN with iip3 and model_s21 open as not built, and signoff/isalna_core.toml ended SIGNOFF PASS. Both planted faults were caught: the start-up that never releases failed the startup row, and the slip in the bank order failed LVS.
 
 ## Pins of isalna_core
 

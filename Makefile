@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: setup layout lub lub-kit sim test check signoff plot twotone-tt detector-sweep crossings clean
+.PHONY: setup layout model lub lub-kit sim test check signoff plot record twotone-transistor detector-sweep crossings clean
 
 # PYTHON PACKAGES
 # A stamp under build/ marks a machine whose Python already imports every package of requirements.txt.
@@ -29,6 +29,13 @@ build/gds/isalna_core.gds: layout/isalna_core.tcl
 	$(KLAYOUT_PYTHON) layout/add_extblock.py build/layout/isalna_core.gds
 	mv build/layout/isalna_core.gds $@
 
+# MODEL
+model: build/model/isalna.osdi
+
+build/model/isalna.osdi: model/isalna.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 lub: layout
 	$(KLAYOUT_PYTHON) layout/check_lub.py build/gds/isalna_core.gds isalna_core
 
@@ -38,7 +45,7 @@ lub-kit:
 	$(KLAYOUT_PYTHON) tests/cases/lub_two_shapes.py build/lub/lub_two_shapes.gds
 	signoff run tests/cases/lub_two_shapes.toml --only drc
 
-sim: setup layout
+sim: setup layout model
 	signoff sim signoff/isalna.toml rf stab dc startup --corner tt --samples 0
 
 test: setup
@@ -46,17 +53,28 @@ test: setup
 
 check: test lub signoff
 
-signoff: setup layout
+signoff: setup layout model
 	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-plot: setup layout
-	signoff sim signoff/isalna.toml rf --corner tt --samples 0
-	$(PYTHON) doc/plots/response.py build/signoff/isalna.sim.rf/spec/rf/tt doc/plots/response_tt.png
+plot: setup layout model
+	signoff sim signoff/isalna.toml rf codes twotone --corner tt --samples 0 -j 3 --out build/plot
+	$(PYTHON) doc/plots/response.py build/plot/spec/rf/tt doc/plots/response_tt.png
+	$(PYTHON) doc/plots/codes.py build/plot/spec/codes/tt doc/plots/codes_tt.png
+	$(PYTHON) doc/plots/twotone.py build/plot/spec/twotone/tt doc/plots/twotone_tt.png
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/isalna_core.gds doc/plots/layout.png
 
-twotone-tt: setup layout
-	signoff sim signoff/isalna.toml twotone_transistor --corner tt
+# The trim record and the readings plot are taken from a whole sign-off run of isalna.toml.
+RUN ?= build/signoff/isalna
+
+record: setup
+	@mkdir -p build
+	$(PYTHON) doc/trim_run.py $(RUN) > build/trim-run.md
+	mv build/trim-run.md doc/trim-run.md
+	$(PYTHON) doc/plots/readings.py $(RUN) doc/plots/readings.png
+
+twotone-transistor: setup layout
+	signoff sim signoff/isalna.toml twotone_transistor --corner tt,slow_cold -j 2 --out build/twotone_transistor
 
 detector-sweep: setup layout
 	signoff sim signoff/isalna.toml detector_sweep --corner slow_cold,fast_hot

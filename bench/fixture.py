@@ -10,6 +10,22 @@ Z0 = 50.0
 CODES = range(8)
 
 
+HOST_PINS = """* HOST PINS THROUGH 1 KOHM
+vtrim0 trim0_host 0 {vdd*bit0}
+rtrim0 trim0_host trim0 1k
+vtrim1 trim1_host 0 {vdd*bit1}
+rtrim1 trim1_host trim1 1k
+vtrim2 trim2_host 0 {vdd*bit2}
+rtrim2 trim2_host trim2 1k
+vtest test_host 0 {vdd*test}
+rtest test_host test_en 1k
+
+* TESTER VOLTMETER
+rmeter test_out 0 10meg
+cmeter test_out 0 1p
+"""
+
+
 def signoff_files():
     """The corner header and the cells netlist that signoff writes for a command bench."""
     files = []
@@ -67,20 +83,7 @@ r2 p2 e2 {Z0} noisy=0
 xls ls 0 coil_ls
 xld vdd tank coil_ld
 
-* HOST PINS THROUGH 1 KOHM
-vtrim0 trim0_host 0 {{vdd*bit0}}
-rtrim0 trim0_host trim0 1k
-vtrim1 trim1_host 0 {{vdd*bit1}}
-rtrim1 trim1_host trim1 1k
-vtrim2 trim2_host 0 {{vdd*bit2}}
-rtrim2 trim2_host trim2 1k
-vtest test_host 0 {{vdd*test}}
-rtest test_host test_en 1k
-
-* TESTER VOLTMETER
-rmeter test_out 0 10meg
-cmeter test_out 0 1p
-
+{HOST_PINS}
 xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 test_en test_out isalna_core
 .end
 """

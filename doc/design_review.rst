@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The table keeps each finding with the test or run that covers it. A finding whose test is not built yet says which later work covers it.
+The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The table keeps each finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - The clipping rule for the follower made the linearity margin unknown.
      - medium
      - Linearity budget from the square-law follower and the tank swing.
-     - make twotone-tt runs a coherent two-tone on the transistors at tt, recorded in the README. The iip3 row on the model at every corner comes with the model.
+     - The iip3 row runs the model's two-tone at every corner (bench/twotone.py). make twotone-transistor runs the coherent two-tone on the extracted transistors at tt and slow_cold, recorded in the datasheet beside the model's figure.
    * - F5
      - A signed error passes a lone maximum when it is negative.
      - medium
@@ -66,7 +66,7 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - The model and two-tone benches name no code, so they would run the centre code, about 2 dB off the trimmed gain at a MIM corner, and report IIP3 about 2 dB better.
      - medium
      - Each bench first finds the best-S21 code by AC on the transistors at its corner and prints it.
-     - bench/twotone_transistor.py does this now. The model benches are not built yet and carry the rule in their pending row.
+     - bench/model.py, bench/twotone.py and bench/twotone_transistor.py find the best-S21 code by AC on the extracted core, print it as best_code, and run there.
    * - F10
      - signoff simulates an extracted RF transistor finger by finger with rfmode=1 on every device of its gate net, and one rfmode finger costs about three plain ones. Drawn in 2 to 4 um fingers, M1, M2 and M3 would make the extracted rf run 5 to 11 times longer and push CI past 30 minutes.
      - high
@@ -76,12 +76,12 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - A model whose third-order terms come from DC sweeps misses the tank and the 50 ohm load, so a fault that halves M4's current moves the transistors' IIP3 and not the model's.
      - high
      - Terms fitted at f0 from a single-tone transient with the real loads, Ls inside the model.
-     - Not built yet: the twotone bench comes with the model (pending row iip3).
+     - bench/twotone.py fits g2 and g3 of M1 and of the follower from single tones at -38, -34 and -30 dBm on the extracted core, reading the gate, ls, tank, fo and rf_out, and runs the model's two-tone for the iip3 row at every corner. The fault tests/faults/sink_mirror_slip.patch starves the follower sink and must fail that row. make twotone-transistor records the transistors' two-tone at tt and slow_cold beside the model.
    * - F12
      - A model fitted to the chain's S21 makes model_s21 a residual that cannot fail, and one fitted to the schematic misses the extracted tank.
      - high
      - The model bench fits block quantities on the extracted core and never the chain's S21.
-     - Not built yet: model_s21 comes with the model (pending row model_s21).
+     - bench/model.py fits the gate network and transconductance from a current driven into rf_in with the tank held, the tank for every code from a current injected at the tank pin, the follower from a current injected at rf_out, and the noise from five noiseless source impedances, all on the extracted core. model_s21 compares the model with the transistors at every corner, and model_nf does the same for NF.
    * - F13
      - A 3-sigma gm1 spread under 5% needs about 1 mA in the replica, twice what the bias may draw.
      - medium
@@ -91,7 +91,7 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - A detector law written as a polynomial of the amplitude needs an envelope, which OpenVAF cannot form, and applying it to v(t) reads half the output.
      - low
      - The model's detector is the filtered mean of even powers of v(t).
-     - Not built yet: the model bench's detector readings come with the model.
+     - bench/model.py fits c2 and c4 at 40 and 100 mV peak and compares the model's readings with the transistors' at 25, 63 and 140 mV peak (row model_detector, at every corner).
    * - C1
      - The RF path was simulated without the kit's RF model. NF read 1.63 dB at tt, and 2.23 dB with rfmode=1 on M1, M2 and M3.
      - high

@@ -1,0 +1,386 @@
+"""Fit of the behavioural model to the extracted core at one corner, and the model's own runs."""
+
+import math
+
+import numpy as np
+
+from bench import fixture
+from isalna import fit, measure
+from isalna.spice import Session
+
+F0 = fixture.F0
+Z0 = fixture.Z0
+OSDI = fixture.ROOT / "build" / "model" / "isalna.osdi"
+
+GATE_SWEEP = "lin 8 1.40g 1.75g"
+HARMONICS = "lin 3 1.57542g 4.72626g"     # f0, 2 f0 and 3 f0
+# The follower's 2.5 mA leaves 125 mV peak into 50 ohm, about -27 dBm at the input, so the levels stay below.
+TONE_DBM = (-38.0, -34.0, -30.0)
+TONE_SETTLE = 15e-9
+TONE_PERIODS = 8
+
+# Ascending tap levels with a dwell of whole periods each, so every step adds a coherent sine.
+DETECTOR_TAPS_MV = (25.0, 40.0, 63.0, 100.0, 140.0)
+DETECTOR_FIT_MV = (40.0, 100.0)
+DETECTOR_DWELL_PERIODS = 126              # 80 ns
+DETECTOR_APERTURE = 10e-9
+
+# Noiseless source impedances for the input noise, from near a short to 150 ohm and both reactances.
+NOISE_SOURCES = ((1e-3, 0.0), (50.0, 0.0), (150.0, 0.0), (50.0, -50.0), (20.0, 40.0))
+
+# Extracted net names inside the core
+GATE_NET = "xdut.xlna_g"
+FOLLOWER_NET = "xdut.fo"
+MODEL_TAP = "ndut#fo"
+
+
+# DECKS
+def _tone_sources(tones=None):
+    if tones:
+        nodes = ["e1_tones"] + [f"e1_tone{index}" for index in range(1, len(tones))] + ["0"]
+        lines = [f"v1_tone{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {{amplitude}} {frequency:.8g})"
+                 for index, frequency in enumerate(tones)]
+        return "\n".join(lines), ""
+    steps = len(DETECTOR_TAPS_MV) - 1
+    nodes = ["e1_tones"] + [f"e1_step{index}" for index in range(1, steps + 1)] + ["0"]
+    lines = [f"v1_tone {nodes[0]} {nodes[1]} dc 0 sin(0 {{amplitude}} {F0:.8g})"]
+    for index in range(1, steps + 1):
+        delay = index * DETECTOR_DWELL_PERIODS / F0
+        lines.append(f"v1_step{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {{step{index}}} {F0:.8g} {delay:.10g})")
+    return "\n".join(lines), " ".join(f"step{index}=0" for index in range(1, steps + 1))
+
+
+def deck(title, dut, code=3, test=0, include_netlist=True, quiet_noise=False, tones=None):
+    """The fixture with an ammeter at each RF pin, current injection at rf_in, tank and rf_out, and a
+    switchable hold of the tank at AC ground. dut is the instance line on the pins
+    vdd vss rf_in ls tank rf_out(p2) trim0 trim1 trim2 test_en test_out.
+
+    With quiet_noise the source is a noiseless impedance driven by vns, and the coils are silent,
+    so a noise analysis sees the core alone.
+    """
+    header, netlist = fixture.signoff_files()
+    source_dtemp = 16.85 - fixture.corner_temperature(header)
+    tones, steps = _tone_sources(tones)
+    coil_noise = " noisy=0" if quiet_noise else ""
+    if quiet_noise:
+        source = """vns e_ns 0 dc 0 ac 1
+rzs e_ns zs_a 1e-3 noisy=0
+lzs zs_a zs_b 1e-15
+czs zs_b rf_node 1
+* A DC path for the input, which the series cap leaves floating
+rdc rf_node 0 1e9 noisy=0"""
+    else:
+        source = f"""v1 e1 e1_tones dc 0 ac 1
+{tones}
+r1 e1 p1 {Z0} dtemp={source_dtemp:.6g}
+xlg p1 rf_node coil_lg"""
+    netlist_line = f'.include "{netlist}"' if include_netlist else ""
+    return f"""* {title}
+.include "{header}"
+{netlist_line}
+.include "{fixture.ROOT}/board/coils.spice"
+
+.param code={code} test={test} amplitude=0 {steps}
+.param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
+
+* SUPPLY
+vdd vdd 0 {{vdd}}
+
+* PORT 1
+{source}
+iin 0 rf_node dc 0 ac 0
+vam_in rf_node rf_in dc 0
+
+* PORT 2, NOISELESS LOAD
+vam_out p2 p2_node dc 0
+iout 0 p2_node dc 0 ac 0
+r2 p2_node e2 {Z0} noisy=0
+v2 e2 0 dc 0 ac 0
+
+* BOARD COILS
+vam_ls ls ls_node dc 0
+xls ls_node 0 coil_ls{coil_noise}
+xld vdd tank_node coil_ld{coil_noise}
+vam_t tank_node tank dc 0
+itank 0 tank_node dc 0 ac 0
+
+* TANK HOLD
+* A 1 F cap to vdd through rhold, 1 Tohm when released and 1 mohm when the tank is held.
+rhold tank_node tank_hold 1e12 noisy=0
+chold tank_hold vdd 1
+
+{fixture.HOST_PINS}
+{dut}
+.end
+"""
+
+
+CORE = "xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 test_en test_out isalna_core"
+
+
+def core_session(folder, name):
+    """A session with the model loaded and the fit deck of the extracted core sourced."""
+    session = Session()
+    load_model(session)
+    path = folder / f"{name}.sp"
+    path.write_text(deck("isalna model fit on the extracted core", CORE))
+    session.source(path)
+    return session
+
+
+def model_card(params, code):
+    values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
+    return f".model isalna_model isalna code={code} {values}\nndut vdd 0 rf_in ls tank p2 test_en test_out isalna_model"
+
+
+def load_model(session):
+    if not OSDI.is_file():
+        raise SystemExit(f"{OSDI} is missing: run make model")
+    session.cmd(f"osdi {OSDI}")
+
+
+# SMALL STEPS
+def _set(session, **values):
+    for name, value in values.items():
+        session.cmd(f"alter {name} {value}")
+
+
+def _ac(session, sweep, names):
+    session.run(f"ac {sweep}")
+    freq = session.vector("frequency").real
+    return freq, {name: session.vector(name) for name in names}
+
+
+def _hold(session, held):
+    _set(session, rhold=1e-3 if held else 1e12)
+
+
+def _inject(session, port=None):
+    for source in ("v1", "iin", "itank", "iout"):
+        session.cmd(f"alter {source} acmag={int(source == port)}")
+
+
+def best_code(session, test=0):
+    """S21 at f0 for every code from AC and the best code, on the deck loaded in session."""
+    gains = []
+    for code in fixture.CODES:
+        fixture.set_state(session, code, test)
+        _hold(session, False)
+        _inject(session, "v1")
+        session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+        gains.append(float(measure.db(2 * session.vector("v(p2)")[0])))
+    return measure.best_index(gains), gains
+
+
+def noise_figure(session):
+    _hold(session, False)
+    _inject(session, "v1")
+    session.cmd("save all")
+    session.run(f"noise v(p2) v1 lin 3 {F0 - 1e6:.8g} {F0 + 1e6:.8g}")
+    density = session.vector("inoise_spectrum").real ** 2
+    return float(measure.noise_figure_db(measure.value_at(session.vector("frequency").real, density, F0), rs=Z0))
+
+
+def _phasors(time, values, harmonic):
+    return measure.tone(time, values, harmonic * F0, periods=harmonic * TONE_PERIODS)
+
+
+# TRANSISTOR FIT
+def fit_core(session, code, folder, detector=True, noise=True):
+    """Fit every model parameter on the core deck loaded in session, at the given code.
+
+    Returns the parameters for the model card and a dict of quantities for the log.
+    """
+    params, log = {}, {}
+    fixture.set_state(session, code, test=0)
+
+    # SUPPLY AND DC
+    _inject(session, None)
+    session.run("op")
+    params["id0"] = float(session.vector("i(vam_t)")[0])
+    # The cascode current reaches the core through the tank pin, so the vdd pin carries the rest.
+    params["idd"] = -float(session.vector("i(vdd)")[0]) - params["id0"]
+
+    # GATE NETWORK, TANK HELD
+    _hold(session, True)
+    _inject(session, "iin")
+    names = ("v(rf_in)", f"v({GATE_NET})", "v(ls)", "i(vam_t)", "i(vam_ls)", "i(vam_in)")
+    freq, gate = _ac(session, GATE_SWEEP, names)
+    z_ls = gate["v(ls)"] / gate["i(vam_ls)"]
+    per_amp = {name: values / gate["i(vam_in)"] for name, values in gate.items()}
+    input_fit = fit.gate(freq, per_amp["v(rf_in)"], per_amp[f"v({GATE_NET})"], per_amp["v(ls)"], per_amp["i(vam_t)"], z_ls)
+    log["gate_fit_residual"] = input_fit.pop("residual")
+    params |= input_fit
+    harmonic_freq, gate_k = _ac(session, HARMONICS, names)
+    transfer = gate_k["i(vam_t)"] / (gate_k[f"v({GATE_NET})"] - gate_k["v(ls)"])
+
+    # FOLLOWER, TANK HELD
+    _inject(session, "iout")
+    _, held = _ac(session, HARMONICS, (f"v({FOLLOWER_NET})", "v(p2)", "i(vam_out)"))
+
+    # TANK, INJECTED AT THE TANK PIN
+    y_core, driven = [], None
+    for each in fixture.CODES:
+        fixture.set_state(session, each, test=0)
+        _hold(session, False)
+        _inject(session, "itank")
+        _, values = _ac(session, HARMONICS, ("v(tank)", f"v({FOLLOWER_NET})", "i(vam_out)", "i(vam_t)"))
+        y_core.append(values["i(vam_t)"] / values["v(tank)"])
+        if each == code:
+            driven = values
+    y_core = np.array(y_core)
+    follower = fit.follower(harmonic_freq, held[f"v({FOLLOWER_NET})"], -held["i(vam_out)"], held["v(p2)"],
+                            driven["v(tank)"], driven[f"v({FOLLOWER_NET})"], driven["i(vam_out)"])
+    omega0 = 2 * math.pi * F0
+    params["gmf"] = float(follower["gm"][0].real)
+    params["cgsf"] = max(float(follower["gm"][0].imag / omega0), 0.0)
+    params["gfo"] = float(follower["y_shunt"][0].real)
+    params["cfo"] = max(float(follower["y_shunt"][0].imag / omega0), 0.0)
+    params["cout"] = float(follower["cout"][0])
+    gain_fo = driven[f"v({FOLLOWER_NET})"][0] / driven["v(tank)"][0]
+    y_follower = 1j * omega0 * params["cgsf"] * (1 - gain_fo)
+    tank_fit = fit.tank(list(fixture.CODES), omega0, y_core[:, 0], y_follower)
+    log["tank_departure_pct"] = 100 * tank_fit.pop("departure")
+    params |= tank_fit
+
+    # NONLINEAR TERMS FROM A SINGLE TONE
+    fixture.set_state(session, code, test=0)
+    _hold(session, False)
+    _inject(session, None)
+    saved = (f"v({GATE_NET})", "v(ls)", "v(tank)", f"v({FOLLOWER_NET})", "v(p2)", "i(vam_t)", "i(vam_out)")
+    session.cmd("save " + " ".join(saved))
+    stop = TONE_SETTLE + TONE_PERIODS / F0
+    drive = {"m1": ([], [], [], [], []), "follower": ([], [], [], [], [])}
+    divider = 1 / (1 + 1j * 2 * math.pi * harmonic_freq * params["rg"] * params["ct"])
+    for level in TONE_DBM:
+        session.cmd(f"alterparam amplitude={measure.available_emf_amplitude(level, Z0):.9g}")
+        session.cmd("reset")
+        _hold(session, False)
+        _inject(session, None)
+        session.run(f"tran 5p {stop:.6g} 0 10p")
+        time = session.vector("time")
+        wave = {name: np.array([_phasors(time, session.vector(name), k) for k in (1, 2, 3)]) for name in saved}
+
+        v_gs = wave[f"v({GATE_NET})"] - wave["v(ls)"]
+        current = wave["i(vam_t)"] - wave["v(tank)"] * y_core[code]
+        nonlinear = current - transfer * v_gs
+        v_gi = v_gs * divider
+        for store, value in zip(drive["m1"], (v_gi[0], v_gi[1], v_gi[2], nonlinear[1], nonlinear[2])):
+            store.append(value)
+
+        u = wave["v(tank)"] - wave[f"v({FOLLOWER_NET})"]
+        device = wave[f"v({FOLLOWER_NET})"] * follower["y_shunt"] + wave["i(vam_out)"]
+        nonlinear = device - follower["gm"] * u
+        for store, value in zip(drive["follower"], (u[0], u[1], u[2], nonlinear[1], nonlinear[2])):
+            store.append(value)
+        if level == TONE_DBM[1]:
+            log["hd3_dbc"] = float(measure.db(abs(wave["v(p2)"][2] / wave["v(p2)"][0])))
+    session.cmd("alterparam amplitude=0")
+    session.cmd("reset")
+    session.cmd("save all")
+    params["g2"], params["g3"] = fit.power_terms(*drive["m1"])
+    params["g2f"], params["g3f"] = fit.power_terms(*drive["follower"])
+
+    # DETECTOR
+    if detector:
+        fixture.set_state(session, code, test=1)
+        _hold(session, False)
+        _inject(session, None)
+        session.run("op")
+        params["vrest"] = float(session.vector("v(test_out)")[0])
+        params["iddtest"] = -float(session.vector("i(vdd)")[0]) - float(session.vector("i(vam_t)")[0]) - params["idd"]
+        _inject(session, "v1")
+        session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+        tap_gain = abs(session.vector(f"v({FOLLOWER_NET})")[0])
+        emfs = [tap / 1e3 / tap_gain for tap in DETECTOR_TAPS_MV]
+        taps, readings, tau = detector_run(session, emfs, f"v({FOLLOWER_NET})")
+        rise = np.array(readings) - params["vrest"]
+        chosen = [DETECTOR_TAPS_MV.index(level) for level in DETECTOR_FIT_MV]
+        law = fit.detector_law(np.array(taps)[chosen], rise[chosen])
+        params |= law
+        params["tau"] = tau
+        log["detector"] = {"emfs": emfs, "taps": taps, "rise": list(rise)}
+
+    # NOISE, CORE ALONE
+    if noise:
+        noise_path = folder / "model_noise.sp"
+        noise_path.write_text(deck("isalna input noise", CORE, code=code, quiet_noise=True))
+        session.source(noise_path)
+        densities, impedances = [], []
+        for resistance, reactance in NOISE_SOURCES:
+            capacitance = 1 / (omega0 * -reactance) if reactance < 0 else 1.0
+            inductance = reactance / omega0 if reactance > 0 else 1e-15
+            _set(session, rzs=resistance, czs=capacitance, lzs=inductance)
+            session.cmd("save all")
+            session.run(f"noise v(p2) vns lin 3 {F0 - 1e6:.8g} {F0 + 1e6:.8g}")
+            density = session.vector("inoise_spectrum").real ** 2
+            densities.append(measure.value_at(session.vector("frequency").real, density, F0))
+            impedances.append(complex(resistance, reactance))
+        sources = fit.noise_sources(impedances, densities)
+        params |= fit.noise_parameters(sources["se"], sources["si"], sources["c"])
+        log["noise"] = sources
+    return params, log
+
+
+def detector_run(session, emfs, tap_vector):
+    """Stepped-tone transient with test mode on: tap amplitude, reading and filter time constant.
+
+    Each dwell adds a coherent sine, so the amplitude steps at the dwell's start. The reading is the
+    mean over the voltmeter aperture at the dwell's end, the tap amplitude from the last ten periods
+    there. The time constant is read on the largest step, where the reading rises furthest.
+    """
+    dwell = DETECTOR_DWELL_PERIODS / F0
+    session.cmd(f"alterparam amplitude={emfs[0]:.9g}")
+    for index in range(1, len(emfs)):
+        session.cmd(f"alterparam step{index}={emfs[index] - emfs[index - 1]:.9g}")
+    session.cmd("reset")
+    _hold(session, False)
+    _inject(session, None)
+    session.cmd(f"save v(test_out) {tap_vector}")
+    session.run(f"tran 5p {len(emfs) * dwell:.6g} 0 10p")
+    time = session.vector("time")
+    tap = session.vector(tap_vector)
+    reading = session.vector("v(test_out)")
+
+    taps, readings = [], []
+    for index in range(len(emfs)):
+        end = (index + 1) * dwell
+        window = (time >= end - DETECTOR_APERTURE) & (time <= end)
+        readings.append(float(np.trapezoid(reading[window], time[window]) / (time[window][-1] - time[window][0])))
+        kept = (time >= end - 12 / F0) & (time <= end)
+        taps.append(abs(measure.tone(time[kept], tap[kept], F0, periods=10)))
+
+    # TIME CONSTANT
+    # The reading is smoothed over one RF period, then the 63% point of the largest step is found.
+    rises = np.diff([reading[0]] + readings)
+    step = int(np.argmax(rises))
+    begin, end = step * dwell, (step + 1) * dwell
+    low = readings[step - 1] if step else float(reading[0])
+    grid = np.linspace(begin, end, 4000)
+    smooth = np.convolve(np.interp(grid, time, reading), np.ones(50) / 50, mode="same")
+    target = low + (1 - math.exp(-1)) * (readings[step] - low)
+    crossing = grid[np.argmax(smooth[25:-25] >= target) + 25]
+    tau = float(crossing - begin)
+
+    for index in range(1, len(emfs)):
+        session.cmd(f"alterparam step{index}=0")
+    session.cmd("alterparam amplitude=0")
+    session.cmd("reset")
+    session.cmd("save all")
+    return taps, readings, tau
+
+
+# MODEL RUNS
+def load_model_deck(session, params, code, folder, name="model", tones=None):
+    path = folder / f"{name}.sp"
+    path.write_text(deck(f"isalna model at code {code}", model_card(params, code), code=code,
+                         include_netlist=False, tones=tones))
+    session.source(path)
+
+
+def s21_db(session, code):
+    fixture.set_state(session, code, test=0)
+    _hold(session, False)
+    _inject(session, "v1")
+    session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+    return float(measure.db(2 * session.vector("v(p2)")[0]))

@@ -1,0 +1,109 @@
+// isalna behavioural model: the core between its pins, with the coils outside as on the board
+`include "constants.vams"
+`include "disciplines.vams"
+
+module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
+    inout vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out;
+    electrical vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out;
+    electrical port, g, gi, fo, det, n1, n2, n3;
+
+    // TRIM
+    parameter integer code = 3 from [0:7];
+
+    // GATE NETWORK
+    parameter real cin = 2.4e-12 from (0:inf);     // input coupling
+    parameter real rb = 10e3 from (0:inf);         // gate bias resistor
+    parameter real cp = 0 from [0:inf);            // gate node to ground
+    parameter real rg = 1 from (0:inf);            // series gate loss
+    parameter real ct = 0.6e-12 from (0:inf);      // Cgs plus Cex
+
+    // INPUT DEVICE
+    parameter real id0 = 2e-3;                     // cascode DC current
+    parameter real gm = 40e-3;
+    parameter real g2 = 0;                         // A/V^2
+    parameter real g3 = 0;                         // A/V^3
+
+    // TANK
+    parameter real ctank = 2.7e-12 from (0:inf);   // code 0
+    parameter real dctank = 0.19e-12;              // per code step
+    parameter real gtank = 1e-3 from [0:inf);
+    parameter real dgtank = 0;
+
+    // FOLLOWER
+    parameter real gmf = 28e-3;
+    parameter real g2f = 0;
+    parameter real g3f = 0;
+    parameter real cgsf = 0;                       // tank to fo, feedforward
+    parameter real gfo = 5e-3;                     // fo to ground, M4 and body effect
+    parameter real cfo = 0;
+    parameter real cout = 7.4e-12 from (0:inf);
+
+    // INPUT NOISE
+    parameter real sv = 0 from [0:inf);            // series voltage PSD, V^2/Hz
+    parameter real ire = 0;                        // shunt current correlated with the voltage, A/V
+    parameter real iim = 0;                        // its quadrature part at 1.57542 GHz, A/V
+    parameter real iun = 0 from [0:inf);           // uncorrelated shunt current, A/sqrt(Hz)
+
+    // DETECTOR
+    parameter real vrest = 0.64;                   // test_out with no RF
+    parameter real c2 = 0;                         // V/V^2 on the mean of v^2
+    parameter real c4 = 0;                         // V/V^4 on the mean of v^4
+    parameter real tau = 15e-9 from (0:inf);
+    parameter real rtest = 200 from (0:inf);       // test gate, kept low so tau alone sets the settling
+    parameter real ven = 0.5 from (0:1);           // test_en threshold over vdd
+
+    // SUPPLY
+    parameter real idd = 2.9e-3;                   // vdd pin, test mode off
+    parameter real iddtest = 0;                    // extra in test mode
+
+    real vgs, u, vtap, enable;
+
+    // Every charge is written as ddt(C * V). With the constant outside, OpenVAF built an implicit
+    // equation that lost the tank current in AC and the noise taken through n3.
+    analog begin
+        // INPUT NOISE
+        // Two unit noise nodes. The series voltage takes n1, and the shunt current takes n1 in phase,
+        // n1 in quadrature at 1.57542 GHz (n3, n1 through a 1 ohm differentiator at 1e-3) and n2 alone,
+        // which sets the correlation.
+        I(n1) <+ V(n1);
+        I(n1) <+ white_noise(1.0, "n1");
+        I(n1, n3) <+ ddt(1.0e-3 / 9.8986e9 * V(n1, n3));
+        I(n3) <+ V(n3);
+        I(n2) <+ V(n2);
+        I(n2) <+ white_noise(1.0, "n2");
+        V(rf_in, port) <+ sqrt(sv) * V(n1);
+        I(port, vss) <+ ire * V(n1) + 1e3 * iim * V(n3) + iun * V(n2);
+
+        // GATE NETWORK
+        I(port, g) <+ ddt(cin * V(port, g));
+        I(g, vss) <+ V(g, vss) / rb + ddt(cp * V(g, vss));
+        I(g, gi) <+ V(g, gi) / rg;
+        I(gi, ls) <+ ddt(ct * V(gi, ls));
+
+        // INPUT DEVICE
+        // The drain current returns through ls, so Ls degenerates the distortion as in the circuit.
+        vgs = V(gi, ls);
+        I(tank, ls) <+ id0 + gm * vgs + g2 * vgs * vgs + g3 * vgs * vgs * vgs;
+
+        // TANK
+        I(tank, vdd) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
+
+        // FOLLOWER
+        u = V(tank, vdd) - V(fo, vss);
+        I(vss, fo) <+ gmf * u + g2f * u * u + g3f * u * u * u;
+        I(tank, fo) <+ ddt(cgsf * V(tank, fo));
+        I(fo, vss) <+ gfo * V(fo, vss) + ddt(cfo * V(fo, vss));
+        I(fo, rf_out) <+ ddt(cout * V(fo, rf_out));
+
+        // DETECTOR
+        // The filtered mean of v^2 and v^4 at the tap, so no envelope is needed.
+        vtap = V(fo, vss);
+        I(det, vss) <+ V(det, vss) - (c2 * vtap * vtap + c4 * vtap * vtap * vtap * vtap);
+        I(det, vss) <+ ddt(tau * V(det, vss));
+        enable = 1 / (1 + exp(-(V(test_en, vss) - ven * V(vdd, vss)) / 0.02));
+        I(test_out, vss) <+ enable * (V(test_out, vss) - vrest - V(det, vss)) / rtest;
+
+        // SUPPLY
+        I(vdd, vss) <+ idd + enable * iddtest;
+    end
+endmodule

@@ -112,9 +112,11 @@ The project needs `signoff`, the machine's sign-off command, with ngspice 45, Ma
 | `make test` | runs the pytest tests |
 | `make check` | the test command of CI: the tests, the LU.b check on the drawn core, then `signoff run` on every configuration in signoff/ |
 | `make layout` | writes build/gds/isalna_core.gds |
-| `make plot` | reruns rf at tt and redraws doc/plots/response_tt.png and doc/plots/layout.png |
+| `make model` | compiles model/isalna.va with OpenVAF into build/model/isalna.osdi |
+| `make plot` | reruns rf, codes and twotone at tt and redraws the plots in doc/plots |
+| `make record RUN=folder` | writes doc/trim-run.md and doc/plots/readings.png from a whole sign-off run of isalna.toml |
 | `make crossings` | the four crossings (doc/crossings.md), outside CI |
-| `make twotone-tt` | coherent two-tone IIP3 on the transistors at tt, outside CI |
+| `make twotone-transistor` | coherent two-tone IIP3 on the extracted transistors at tt and slow_cold, outside CI |
 | `make detector-sweep` | detector readings from 10 to 200 mV peak at slow_cold and fast_hot (doc/detector-sweep.md), outside CI |
 | `make lub-kit` | the kit's LU.b, as signoff runs it, on the two-shape case, outside CI |
 

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: setup layout model lub lub-kit sim test check signoff plot record twotone-transistor detector-sweep crossings clean
+.PHONY: setup layout model lub lub-kit sim test check signoff plot record twotone-transistor currents detector-sweep crossings clean
 
 # PYTHON PACKAGES
 # A stamp under build/ marks a machine whose Python already imports every package of requirements.txt.
@@ -13,9 +13,9 @@ setup: build/requirements.stamp
 
 build/requirements.stamp: requirements.txt
 	@mkdir -p build
-	@$(PYTHON) -c "import numpy, skrf, pytest, matplotlib" 2>/dev/null \
+	@$(PYTHON) -c "import numpy, scipy, skrf, pytest, matplotlib" 2>/dev/null \
 		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@$(PYTHON) -c "import numpy, skrf, pytest, matplotlib"
+	@$(PYTHON) -c "import numpy, scipy, skrf, pytest, matplotlib"
 	@touch $@
 
 # LAYOUT
@@ -64,17 +64,22 @@ plot: setup layout model
 	$(PYTHON) doc/plots/twotone.py build/plot/spec/twotone/tt doc/plots/twotone_tt.png
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/isalna_core.gds doc/plots/layout.png
 
-# The trim record and the readings plot are taken from a whole sign-off run of isalna.toml.
+# The trim record, the readings plot and the datasheet's rows table are taken from a whole sign-off run of isalna.toml.
 RUN ?= build/signoff/isalna
+RUN_NAME ?= $(RUN)
 
 record: setup
 	@mkdir -p build
-	$(PYTHON) doc/trim_run.py $(RUN) > build/trim-run.md
+	$(PYTHON) doc/trim_run.py $(RUN) "$(RUN_NAME)" > build/trim-run.md
 	mv build/trim-run.md doc/trim-run.md
 	$(PYTHON) doc/plots/readings.py $(RUN) doc/plots/readings.png
+	$(PYTHON) doc/rows_table.py $(RUN) doc/datasheet.md
 
 twotone-transistor: setup layout
 	signoff sim signoff/isalna.toml twotone_transistor --corner tt,slow_cold -j 2 --out build/twotone_transistor
+
+currents: setup layout
+	signoff sim signoff/isalna.toml currents --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5 --out build/currents
 
 detector-sweep: setup layout
 	signoff sim signoff/isalna.toml detector_sweep --corner slow_cold,fast_hot

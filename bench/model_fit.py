@@ -14,7 +14,7 @@ OSDI = fixture.ROOT / "build" / "model" / "isalna.osdi"
 
 GATE_SWEEP = "lin 8 1.40g 1.75g"
 HARMONICS = "lin 3 1.57542g 4.72626g"     # f0, 2 f0 and 3 f0
-# The follower's 2.5 mA leaves 125 mV peak into 50 ohm, about -27 dBm at the input, so the levels stay below.
+# The follower's 2.45 mA leaves 120 mV peak into 50 ohm, about -27 dBm at the input, so the levels stay below.
 TONE_DBM = (-38.0, -34.0, -30.0)
 TONE_SETTLE = 15e-9
 TONE_PERIODS = 8

@@ -44,9 +44,9 @@ xcap_vg1_2 vg1 vss cap_cmim w=22u l=22u ; repeated unit
 xcap_vg1_3 vg1 vss cap_cmim w=22u l=22u ; repeated unit
 
 * VG4 REPLICA
-xpvg4 vg4 pgate vdd vdd sg13_lv_pmos w=84u l=2u ng=7 ; 7 fingers, 62 uA for 2.5 mA in M4
+xpvg4 vg4 pgate vdd vdd sg13_lv_pmos w=84u l=2u ng=7 ; 7 fingers, 64 uA at tt for 2.45 mA in M4
 + as=28.56p ad=28.56p ps=172.76u pd=172.76u
-xm4_replica vg4 vg4 vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ; one M4 finger, 1:40
+xm4_replica vg4 vg4 vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ; one M4 finger, 1:38
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xcap_vg4_0 vg4 vss cap_cmim w=22u l=22u ; four 0.73 pF units make 2.9 pF, each under the 30 um MIM limit
 xcap_vg4_1 vg4 vss cap_cmim w=22u l=22u ; repeated unit

@@ -736,11 +736,11 @@ proc draw_output {} {
     # Current sink
     set sink_x 24.0
     set sink_y 15.0
-    apply $place sg13_lv_nmos m4 {w 2.5 l 0.3 nf 40 conn_gates 1} $sink_x $sink_y
-    set sink_half 13.6
+    apply $place sg13_lv_nmos m4 {w 2.5 l 0.3 nf 38 conn_gates 1} $sink_x $sink_y
+    set sink_half 12.92
     rect metal3 [expr {$sink_x - $sink_half - 0.3}] 0 [expr {$sink_x + $sink_half + 0.3}] [expr {$sink_y - 0.45}]
     rect metal3 [expr {$sink_x - $sink_half - 0.3}] [expr {$sink_y + 0.15}] 41.5 [expr {$sink_y + 1.1}]
-    for {set k 0} {$k <= 40} {incr k} {
+    for {set k 0} {$k <= 38} {incr k} {
         set x [expr {$sink_x - $sink_half + 0.68 * $k}]
         if {$k % 2 == 0} {
             rect via2 [expr {$x - 0.1}] [expr {$sink_y - 1.05}] [expr {$x + 0.1}] [expr {$sink_y - 0.55}]

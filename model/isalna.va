@@ -39,10 +39,11 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
     parameter real cout = 7.4e-12 from (0:inf);
 
     // INPUT NOISE
+    // n1 and n2 carry 1 V/sqrt(Hz) each, so the current terms are in A/V.
     parameter real sv = 0 from [0:inf);            // series voltage PSD, V^2/Hz
-    parameter real ire = 0;                        // shunt current correlated with the voltage, A/V
-    parameter real iim = 0;                        // its quadrature part at 1.57542 GHz, A/V
-    parameter real iun = 0 from [0:inf);           // uncorrelated shunt current, A/sqrt(Hz)
+    parameter real ire = 0;                        // shunt current in phase with the series voltage
+    parameter real iim = 0;                        // its quadrature part at 1.57542 GHz
+    parameter real iun = 0 from [0:inf);           // uncorrelated shunt current
 
     // DETECTOR
     parameter real vrest = 0.64;                   // test_out with no RF

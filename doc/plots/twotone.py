@@ -16,9 +16,7 @@ def main(folder, output):
         sys.exit(f"{folder}/twotone_spectrum.txt holds no spectrum")
 
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(spectrum[:, 0] / 1e9, spectrum[:, 1], linewidth=0.8)
-    for tone in (1.570, 1.572, 1.574, 1.576, 1.578, 1.580):
-        axis.axvline(tone, color="grey", linewidth=0.5, linestyle=":")
+    axis.vlines(spectrum[:, 0] / 1e9, -120, spectrum[:, 1], linewidth=1.2)
     axis.set_ylim(-120, 0)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("output (dBm into 50 ohm)")

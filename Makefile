@@ -57,14 +57,13 @@ signoff: setup layout model
 	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-plot: setup layout model
-	signoff sim signoff/isalna.toml rf codes twotone --corner tt --samples 0 -j 3 --out build/plot
-	$(PYTHON) doc/plots/response.py build/plot/spec/rf/tt doc/plots/response_tt.png
+plot: setup layout
+	signoff sim signoff/isalna.toml codes --corner tt --out build/plot
 	$(PYTHON) doc/plots/codes.py build/plot/spec/codes/tt doc/plots/codes_tt.png
-	$(PYTHON) doc/plots/twotone.py build/plot/spec/twotone/tt doc/plots/twotone_tt.png
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/isalna_core.gds doc/plots/layout.png
 
-# The trim record, the readings plot and the datasheet's rows table are taken from a whole sign-off run of isalna.toml.
+# The trim record, the datasheet's rows table and the plots of the rf and twotone benches are taken
+# from a whole sign-off run of isalna.toml.
 RUN ?= build/signoff/isalna
 RUN_NAME ?= $(RUN)
 
@@ -72,8 +71,10 @@ record: setup
 	@mkdir -p build
 	$(PYTHON) doc/trim_run.py $(RUN) "$(RUN_NAME)" > build/trim-run.md
 	mv build/trim-run.md doc/trim-run.md
-	$(PYTHON) doc/plots/readings.py $(RUN) doc/plots/readings.png
 	$(PYTHON) doc/rows_table.py $(RUN) doc/datasheet.md
+	$(PYTHON) doc/plots/readings.py $(RUN) doc/plots/readings.png
+	$(PYTHON) doc/plots/response.py $(RUN)/spec/rf/tt doc/plots/response_tt.png
+	$(PYTHON) doc/plots/twotone.py $(RUN)/spec/twotone/tt doc/plots/twotone_tt.png
 
 twotone-transistor: setup layout
 	signoff sim signoff/isalna.toml twotone_transistor --corner tt,slow_cold -j 2 --out build/twotone_transistor

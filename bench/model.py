@@ -7,6 +7,8 @@ from bench import fixture, model_fit
 from isalna import fit
 
 COMPARED_MV = (25.0, 63.0, 140.0)
+MATCH_PASSES = 12
+MATCH_TOLERANCE = 0.005
 
 
 def main():
@@ -26,13 +28,17 @@ def main():
     model_s21 = model_fit.s21_db(session, code)
     fixture.set_state(session, code, test=0)
     model_nf = model_fit.noise_figure(session)
-    # The model is driven again with each level scaled to the transistors' tap amplitude, so the
-    # readings are compared at the same amplitude and the model's gain error stays in model_s21.
+    # Each level is scaled until the model's tap amplitude is the transistors', so the readings are
+    # compared at the same amplitude and the model's gain error stays in model_s21.
     fixture.set_state(session, code, test=1)
     emfs, taps = log["detector"]["emfs"], log["detector"]["taps"]
-    model_taps, _, _ = model_fit.detector_run(session, emfs, model_fit.MODEL_TAP)
-    emfs = [emf * tap / model_tap for emf, tap, model_tap in zip(emfs, taps, model_taps)]
-    model_taps, model_readings, model_tau = model_fit.detector_run(session, emfs, model_fit.MODEL_TAP)
+    for _ in range(MATCH_PASSES):
+        model_taps, model_readings, model_tau = model_fit.detector_run(session, emfs, model_fit.MODEL_TAP)
+        if all(abs(model_tap / tap - 1) < MATCH_TOLERANCE for tap, model_tap in zip(taps, model_taps)):
+            break
+        emfs = [emf * tap / model_tap for emf, tap, model_tap in zip(emfs, taps, model_taps)]
+    else:
+        raise SystemExit(f"model tap amplitudes {model_taps} did not reach {taps} in {MATCH_PASSES} passes")
 
     rise = np.array(log["detector"]["rise"])
     model_rise = np.array(model_readings) - params["vrest"]

@@ -16,6 +16,7 @@ GATE_SWEEP = "lin 8 1.40g 1.75g"
 HARMONICS = "lin 3 1.57542g 4.72626g"     # f0, 2 f0 and 3 f0
 # The follower's 2.45 mA leaves 120 mV peak into 50 ohm, about -27 dBm at the input, so the levels stay below.
 TONE_DBM = (-38.0, -34.0, -30.0)
+HOLD_FACTOR = 5.0                         # the model's g2 and g3 terms stop growing at 5 times the top level's swing
 TONE_SETTLE = 15e-9
 TONE_PERIODS = 8
 
@@ -280,6 +281,8 @@ def fit_core(session, code, folder, detector=True, noise=True):
     session.cmd("save all")
     params["g2"], params["g3"] = fit.power_terms(*drive["m1"])
     params["g2f"], params["g3f"] = fit.power_terms(*drive["follower"])
+    params["vlim"] = HOLD_FACTOR * abs(drive["m1"][0][-1])
+    params["vlimf"] = HOLD_FACTOR * abs(drive["follower"][0][-1])
 
     # DETECTOR
     if detector:

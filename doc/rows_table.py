@@ -36,7 +36,12 @@ def values(folder):
 def number(value, unit):
     if value is None:
         return ""
-    text = f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+    if value == 0:
+        text = "0"
+    elif abs(value) < 10:
+        text = f"{value:#.3g}".rstrip(".")
+    else:
+        text = f"{value:.1f}"
     return f"{text} {unit}".strip()
 
 
@@ -52,8 +57,8 @@ def limit(row):
 
 def table(folder):
     found = values(folder)
-    lines = ["| Row | Limit | tt | Least over corners | Greatest over corners | 8 mismatch samples at tt | Source |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Figure | Limit | tt | Least over corners | Greatest over corners | 8 mismatch samples at tt | Source |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows(CONFIG):
         name = row["name"]
         if name.endswith("_mismatch"):
@@ -69,9 +74,9 @@ def table(folder):
             spread = f"{number(min(samples.values()), unit)} to {number(max(samples.values()), unit)}"
         figure = row["figure"]
         source = "model" if figure.startswith("twotone.") else "model and extracted" if figure.startswith("model.") else "extracted"
-        about = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        about = row["about"]
         many = len(corners) > 1
-        lines.append(f"| {about} | {limit(row)} | {number(measured.get('tt'), unit)} | "
+        lines.append(f"| {name} | {about} | {limit(row)} | {number(measured.get('tt'), unit)} | "
                      f"{number(min(corners), unit) if many else ''} | {number(max(corners), unit) if many else ''} | "
                      f"{spread} | {source} |")
     return "\n".join(lines)

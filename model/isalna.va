@@ -22,6 +22,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
     parameter real gm = 40e-3;
     parameter real g2 = 0;                         // A/V^2
     parameter real g3 = 0;                         // A/V^3
+    parameter real vlim = 1 from (0:inf);          // where the g2 and g3 terms stop growing
 
     // TANK
     parameter real ctank = 2.7e-12 from (0:inf);   // code 0
@@ -33,6 +34,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
     parameter real gmf = 28e-3;
     parameter real g2f = 0;
     parameter real g3f = 0;
+    parameter real vlimf = 1 from (0:inf);
     parameter real cgsf = 0;                       // tank to fo, feedforward
     parameter real gfo = 5e-3;                     // fo to ground, M4 and body effect
     parameter real cfo = 0;
@@ -57,7 +59,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
     parameter real idd = 2.9e-3;                   // vdd pin, test mode off
     parameter real iddtest = 0;                    // extra in test mode
 
-    real vgs, u, vtap, enable;
+    real vgs, vgs_held, u, u_held, vtap, enable;
 
     // Every charge is written as ddt(C * V). With the constant outside, OpenVAF built an implicit
     // equation that lost the tank current in AC and the noise taken through n3.
@@ -83,15 +85,19 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
 
         // INPUT DEVICE
         // The drain current returns through ls, so Ls degenerates the distortion as in the circuit.
+        // The g2 and g3 terms take a swing held under vlim, which leaves them unchanged to fifth order
+        // and keeps the fitted cubic from running away at drives above the fit.
         vgs = V(gi, ls);
-        I(tank, ls) <+ id0 + gm * vgs + g2 * vgs * vgs + g3 * vgs * vgs * vgs;
+        vgs_held = vgs / pow(1 + pow(vgs / vlim, 4), 0.25);
+        I(tank, ls) <+ id0 + gm * vgs + g2 * vgs_held * vgs_held + g3 * vgs_held * vgs_held * vgs_held;
 
         // TANK
         I(tank, vdd) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
 
         // FOLLOWER
         u = V(tank, vdd) - V(fo, vss);
-        I(vss, fo) <+ gmf * u + g2f * u * u + g3f * u * u * u;
+        u_held = u / pow(1 + pow(u / vlimf, 4), 0.25);
+        I(vss, fo) <+ gmf * u + g2f * u_held * u_held + g3f * u_held * u_held * u_held;
         I(tank, fo) <+ ddt(cgsf * V(tank, fo));
         I(fo, vss) <+ gfo * V(fo, vss) + ddt(cfo * V(fo, vss));
         I(fo, rf_out) <+ ddt(cout * V(fo, rf_out));

@@ -7,3 +7,9 @@ The model's S21 sits 0.25 dB under the transistors at tt, so at the same source 
 
 ## Fix
 The model bench now drives the model once at the transistors' levels, reads the model's own tap amplitude, scales each level by the ratio and drives it again, so both readings are taken at the same tap amplitude. At tt the model's taps came to 24.8, 61.6 and 126.3 mV against 24.8, 61.6 and 128.1 mV, and the row reads 0.64 (`signoff sim signoff/isalna.toml model --corner tt`). The law is still fitted at 40 and 100 mV only, so the readings at 25, 63 and 140 mV are not fit residuals.
+
+## Second miss, in CI at slow_cold
+The CI run of commit "M4 in 38 fingers" failed the row at slow_cold with 6.66: the model's reading at the top level was 84.8 mV against 253.9 mV, at a model tap of 61.3 mV against 110.5 mV. The transistors compress at that corner, so the top level, sized for 140 mV from the small-signal gain, is about 6 dB above the single tones of the fit. There the fitted cubic of the model ran away: driven at the transistors' level, the model's tap reached 237 mV and its reading went to -17 kV, and one scaling step then overshot to 61 mV.
+
+## Fix
+The model's g2 and g3 terms now take a swing held under a limit, v / (1 + (v / vlim)^4)^(1/4), which leaves them unchanged to fifth order. The bench sets vlim to five times the swing at the top single tone. The two-tone at -35 dBm a tone peaks at about a fifth of it, and the model's IIP3 moved by 0.03 dB at tt and slow_cold (hand runs of the model on the fits of that CI run). The level matching now repeats the scaling, up to 12 times, until every model tap is within 0.5% of the transistors'. On the slow_cold fit of the same run, the model then reached 110.4 mV at the top level and read 246.1 mV against 253.9 mV.

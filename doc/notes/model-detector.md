@@ -12,4 +12,4 @@ The model bench now drives the model once at the transistors' levels, reads the 
 The CI run of commit "M4 in 38 fingers" failed the row at slow_cold with 6.66: the model's reading at the top level was 84.8 mV against 253.9 mV, at a model tap of 61.3 mV against 110.5 mV. The transistors compress at that corner, so the top level, sized for 140 mV from the small-signal gain, is about 6 dB above the single tones of the fit. There the fitted cubic of the model ran away: driven at the transistors' level, the model's tap reached 237 mV and its reading went to -17 kV, and one scaling step then overshot to 61 mV.
 
 ## Fix
-The model's g2 and g3 terms now take a swing held under a limit, v / (1 + (v / vlim)^4)^(1/4), which leaves them unchanged to fifth order. The bench sets vlim to five times the swing at the top single tone. The two-tone at -35 dBm a tone peaks at about a fifth of it, and the model's IIP3 moved by 0.03 dB at tt and slow_cold (hand runs of the model on the fits of that CI run). The level matching now repeats the scaling, up to 12 times, until every model tap is within 0.5% of the transistors'. On the slow_cold fit of the same run, the model then reached 110.4 mV at the top level and read 246.1 mV against 253.9 mV.
+The model's g2 and g3 terms now take a swing held under a limit, v / (1 + (v / vlim)^4)^(1/4), which leaves them unchanged to fifth order. The bench sets vlim to five times the swing at the top single tone. The two-tone at -35 dBm a tone peaks at about a fifth of it, and the model's IIP3 moved by 0.03 dB at tt and slow_cold (hand runs of the model on the fits of that CI run). The level matching now repeats the scaling, up to 12 times, until every model tap is within 0.5% of the transistors'. `signoff sim signoff/isalna.toml model twotone --corner tt,slow_cold` with both changes gave a model tap of 110.0 mV against 110.5 mV at the top level at slow_cold, a reading of 236.7 mV against 253.9 mV, and the row at 0.68 there and 0.45 at tt. The model's IIP3 read -14.51 dBm at tt and -16.53 dBm at slow_cold.

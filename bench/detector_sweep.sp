@@ -36,16 +36,17 @@ foreach mv $amps
   alterparam amp=$&a
   reset
   tran 5p 200n 0 5p
-  meas tran reading avg v(test_out) from=170n to=200n
+  * The reading spans the last 16 carrier periods, as the tester's aperture does.
+  meas tran reading avg v(test_out) from=189.844n to=200n
   let reading_mv = reading*1000
   set tag = $names[$&k]
   set r_$tag = "$&reading_mv"
   if $mv = 63
-    meas tran ripple pp v(test_out) from=170n to=200n
+    meas tran ripple pp v(test_out) from=189.844n to=200n
     let ripple_db = 20*log10(ripple/2/a)
     set ripple_63 = "$&ripple_db"
   end
-  meas tran isupply avg i(vdd) from=170n to=200n
+  meas tran isupply avg i(vdd) from=189.844n to=200n
   let isupply_ua = -isupply*1e6
   set i_$tag = "$&isupply_ua"
   let k = k + 1
@@ -105,7 +106,7 @@ foreach dir 1 -1
     set settle_worst = "$&settle"
   end
 end
-let limit = 5*$tau + 20
+let limit = 5*$tau + 10
 echo "tau_ns = $tau"
 echo "settle_ns = $settle_worst"
 echo "settle_limit_ns = $&limit"

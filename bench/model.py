@@ -20,7 +20,7 @@ def main():
     fixture.set_state(session, code, test=0)
     nf = model_fit.noise_figure(session)
     params, log = model_fit.fit_core(session, code, folder)
-    card = model_fit.model_card(params, code)
+    card = model_fit.model_card(params)
     (folder / "isalna_model.txt").write_text(card + "\n")
 
     # MODEL

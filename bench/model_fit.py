@@ -129,9 +129,9 @@ def core_session(folder, name):
     return session
 
 
-def model_card(params, code):
+def model_card(params):
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return f".model isalna_model isalna code={code} {values}\nndut vdd 0 rf_in ls tank p2 test_en test_out isalna_model"
+    return f".model isalna_model isalna {values}\nndut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 test_en test_out isalna_model"
 
 
 def load_model(session):
@@ -376,7 +376,7 @@ def detector_run(session, emfs, tap_vector):
 # MODEL RUNS
 def load_model_deck(session, params, code, folder, name="model", tones=None):
     path = folder / f"{name}.sp"
-    path.write_text(deck(f"isalna model at code {code}", model_card(params, code), code=code,
+    path.write_text(deck(f"isalna model at code {code}", model_card(params), code=code,
                          include_netlist=False, tones=tones))
     session.source(path)
 

@@ -27,14 +27,13 @@ def main():
     session.cmd("save v(p1) v(p2) v(test_out)")
 
     # TRIM SEARCH
-    window = trim.STEP_SECONDS
+    ripples = {}
 
     def read(code):
         fixture.set_state(session, code, test=1)
-        time = tone_run(session, window)
-        level = session.vector("v(test_out)")
-        tail = time >= window - trim.AVERAGE_SECONDS
-        return float(np.trapezoid(level[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+        time = tone_run(session, trim.STEP_SECONDS)
+        reading, *ripples[code] = measure.detector_reading(time, session.vector("v(test_out)"), F0, trim.READING_PERIODS)
+        return reading
 
     code, readings = trim.search(read, fixture.CODES)
     contrast = trim.contrast(readings, code)
@@ -76,7 +75,10 @@ def main():
         "code_error_steps": measure.code_error_steps(code, best), "code": code, "best_code": best,
         "reading_contrast_mv": 1e3 * contrast,
     }
-    figures |= {f"reading{index}_mv": 1e3 * value for index, value in enumerate(readings)}
+    for index, value in enumerate(readings):
+        figures[f"reading{index}_mv"] = 1e3 * value
+        figures[f"reading{index}_ripple_f0_mv"] = 1e3 * ripples[index][0]
+        figures[f"reading{index}_ripple_2f0_mv"] = 1e3 * ripples[index][1]
     figures |= {f"s21_code{index}_db": value for index, value in enumerate(gains)}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

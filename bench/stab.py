@@ -1,14 +1,15 @@
-"""stab bench: Edwards-Sinsky mu from 0.1 to 20 GHz over the eight codes, test mode off and on."""
+"""stab bench: Edwards-Sinsky mu from 0.1 to 100 GHz over the eight codes, test mode off and on."""
 
 from bench import fixture
 from isalna import measure
 from isalna.spice import Session
 
-SWEEP = "dec 200 0.1g 20g"
+SWEEP = "dec 100 0.1g 100g"
 
-# Below about 0.5 GHz the DC-blocked ports turn lossless and mu tends to 1 by its definition,
-# so the least mu above 0.5 GHz is printed beside the row's figure as the margin.
-MARGIN_FROM = 0.5e9
+# Towards both ends of the sweep mu tends to 1 for reasons that are not margins (lossless
+# DC-blocked ports below 0.5 GHz, a reactive output where S21 is below -40 dB), so the
+# margin is read only where the amplifier has gain.
+GAIN_FLOOR_DB = -20.0
 
 
 def main():
@@ -23,10 +24,8 @@ def main():
         for code in fixture.CODES:
             fixture.set_state(session, code, test)
             network = fixture.sparameters(session, SWEEP)
-            value, where = measure.mu_min(network)
-            above, above_where = measure.mu_min(network, above=MARGIN_FROM)
-            worst.append((value, where, code, test))
-            margin.append((above, above_where, code, test))
+            worst.append((*measure.mu_min(network), code, test))
+            margin.append((*measure.mu_where_gain(network, GAIN_FLOOR_DB), code, test))
 
     for name, rows in (("mu_min", worst), ("mu_margin", margin)):
         value, where, code, test = min(rows)

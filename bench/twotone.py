@@ -32,7 +32,7 @@ def main():
     # The detector is off and devices are silent in a transient, so its law and the noise are not fitted.
     code, gains = model_fit.best_code(session)
     params, log = model_fit.fit_core(session, code, folder, detector=False, noise=False)
-    (folder / "isalna_model.txt").write_text(model_fit.model_card(params, code) + "\n")
+    (folder / "isalna_model.txt").write_text(model_fit.model_card(params) + "\n")
 
     # MODEL TWO-TONE
     model_fit.load_model_deck(session, params, code, folder, name="twotone_model", tones=TONES)

@@ -3,8 +3,8 @@
 * One bank unit. The pull-up holds the open switch's drain at vdd, so its junction stays reverse-biased under the tank swing.
 .subckt bank_unit vdd vss tank trim
 xcu tank sw cap_cmim w=11.3u l=11.3u                  ; 0.19 pF, 5.5% of the tank capacitance, a 2.4% step
-xms sw trim vss vss sg13_lv_nmos w=54u l=0.13u ng=12
-+ as=11.61p ad=10.26p ps=68.16u pd=58.56u            ; 12 ohm on, keeps the unit's Q near 50
+xms sw trim vss vss sg13_lv_nmos w=54u l=0.13u ng=2
++ as=18.36p ad=10.26p ps=109.36u pd=54.76u           ; 12 ohm on, keeps the unit's Q near 50, drain shared by both fingers
 xmp sw trim vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u              ; about 1 Mohm, weak enough not to load the tank
 .ends bank_unit

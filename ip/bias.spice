@@ -1,23 +1,24 @@
 .subckt bias vdd vss vg1 vg4
 
 * CONSTANT-GM CORE
-xunit unit_drain ngate vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; M1 length, four 1 um fingers for Vt matching at 35.6 uA
-+ as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xwide wide_drain ngate degen vss sg13_lv_nmos w=16u l=0.13u ng=16 ; K=4, sixteen unit fingers
-+ as=5.44p ad=5.44p ps=42.88u pd=42.88u
-xdegen degen vss vss rppd w=4u l=32u b=0 ; 8 squares, trimmed for 2.0 mA in M1
+xunit unit_drain ngate vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M1 length, one 4 um finger at 35.6 uA
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xwide wide_drain ngate degen vss sg13_lv_nmos w=16u l=0.13u ng=4 ; K=4, four unit fingers around xunit
++ as=5.44p ad=5.44p ps=34.72u pd=34.72u
+xdegen degen vss vss rppd w=4u l=31.2u b=0 ; 7.8 squares, trimmed for 2.0 mA in M1
 
 * core cascodes
-xcasc_unit ngate cascode_bias unit_drain vss sg13_lv_nmos w=32u l=0.5u ng=8 ; weak inversion, low Vdsat
-+ as=10.88p ad=10.88p ps=69.44u pd=69.44u
-xcasc_wide pgate cascode_bias wide_drain vss sg13_lv_nmos w=64u l=0.5u ng=16 ; double width, gives xwide 35 mV more Vds
-+ as=21.76p ad=21.76p ps=138.88u pd=138.88u
+xcasc_unit ngate cascode_bias unit_drain vss sg13_lv_nmos w=32u l=0.5u ng=1 ; weak inversion, low Vdsat
++ as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xcasc_wide pgate cascode_bias wide_drain vss sg13_lv_nmos w=64u l=0.5u ng=2 ; double width, gives xwide 35 mV more Vds
++ as=21.76p ad=21.76p ps=129.36u pd=129.36u
 
-* PMOS mirror, 12u/2u fingers of 8.9 uA
-xpdiode pgate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ; L=2u so the ratio barely moves with vdd
-+ as=16.32p ad=16.32p ps=98.72u pd=98.72u
-xpunit ngate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ; 1:1 with xpdiode
-+ as=16.32p ad=16.32p ps=98.72u pd=98.72u
+* PMOS mirror
+* Every finger is 24 um. Fingers of 24 and 27 um at L=2u mirrored 16% apart in the PSP model, so ratios are counted in fingers.
+xpdiode pgate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=2 ; L=2u so the ratio barely moves with vdd
++ as=16.32p ad=16.32p ps=97.36u pd=97.36u
+xpunit ngate pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=2 ; 1:1 with xpdiode
++ as=16.32p ad=16.32p ps=97.36u pd=97.36u
 
 * CASCODE BIAS
 * The drop on xcascode_res keeps unit_drain between 0.22 and 0.33 V over the corners.
@@ -29,8 +30,8 @@ xcascode_ref cascode_bias cascode_bias cascode_ref vss sg13_lv_nmos w=4u l=0.5u 
 xcascode_res cascode_ref vss vss rppd w=0.5u l=60u b=0 ; 31k, 0.27 V at 8.9 uA
 
 * VG1 REPLICA
-xpvg1 vg1 pgate vdd vdd sg13_lv_pmos w=324u l=2u ng=27 ; 27 fingers, 240 uA for 2.0 mA in M1
-+ as=110.16p ad=110.16p ps=666.36u pd=666.36u
+xpvg1 vg1 pgate vdd vdd sg13_lv_pmos w=312u l=2u ng=13 ; 13:2, 250 uA for 2.0 mA in M1
++ as=106.08p ad=106.08p ps=632.84u pd=632.84u
 * The diode is taken from the top of the stack, so replica_mid can never rise above
 * vg1. It sits 20 to 240 mV under the M1 drain (worst at fast_hot), and M1 then draws
 * a little more than 8 times the replica current (1.4 to 13.5 % with the first cut).
@@ -44,9 +45,9 @@ xcap_vg1_2 vg1 vss cap_cmim w=22u l=22u ; repeated unit
 xcap_vg1_3 vg1 vss cap_cmim w=22u l=22u ; repeated unit
 
 * VG4 REPLICA
-xpvg4 vg4 pgate vdd vdd sg13_lv_pmos w=84u l=2u ng=7 ; 7 fingers, 64 uA at tt for 2.45 mA in M4
-+ as=28.56p ad=28.56p ps=172.76u pd=172.76u
-xm4_replica vg4 vg4 vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ; one M4 finger, 1:38
+xpvg4 vg4 pgate vdd vdd sg13_lv_pmos w=72u l=2u ng=3 ; 3:2, 58 uA at tt
++ as=24.48p ad=24.48p ps=146.04u pd=146.04u
+xm4_replica vg4 vg4 vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ; narrow finger, M4 carries about 40 times its current
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xcap_vg4_0 vg4 vss cap_cmim w=22u l=22u ; four 0.73 pF units make 2.9 pF, each under the 30 um MIM limit
 xcap_vg4_1 vg4 vss cap_cmim w=22u l=22u ; repeated unit

@@ -9,8 +9,8 @@ xm3 vdd tank fo vss sg13_lv_nmos w=120u l=0.13u ng=12 rfmode=1
 + as=22.8p ad=25.8p ps=124.6u pd=145.2u              ; gm3 + gmb3 near 28 mS at 2.45 mA, Zout about 36 ohm
 
 * CURRENT SINK
-xm4 fo vg4 vss vss sg13_lv_nmos w=95u l=0.3u ng=38
-+ as=18.8p ad=18.05p ps=115.04u pd=109.44u           ; 2.45 mA at tt, 1:38 mirror of the bias replica, Vdsat under 0.15 V
+xm4 fo vg4 vss vss sg13_lv_nmos w=72u l=0.3u ng=4
++ as=19.08p ad=13.68p ps=110.12u pd=73.52u           ; 2.45 mA at tt from the bias replica, Vdsat under 0.15 V
 
 * OUTPUT COUPLING
 xcout1 fo rf_out cap_cmim w=28.58u l=28.58u           ; six units of 7.4 pF together, 14 ohm of reactance at f0

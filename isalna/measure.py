@@ -260,6 +260,17 @@ def mu_min(network, above=0.0):
     return float(values[index]), float(network.f[index])
 
 
+def mu_where_gain(network, s21_floor_db):
+    """Least mu and its frequency over the points where |S21| is above the floor in dB."""
+    s21_floor_db = _scalar("s21_floor_db", s21_floor_db)
+    values = mu(network)
+    keep = np.flatnonzero(20 * np.log10(np.abs(network.s[:, 1, 0])) > s21_floor_db)
+    if keep.size == 0:
+        raise ValueError(f"S21 is nowhere above {s21_floor_db} dB")
+    index = int(keep[np.argmin(values[keep])])
+    return float(values[index]), float(network.f[index])
+
+
 # TRANSIENT
 def _record(t, v):
     t = _increasing("t", t)
@@ -295,6 +306,26 @@ def tone(t, v, f, periods=None):
     count = max(2 * raw, 64 * periods)
     grid, samples = _resample(t, v, start, stop, count)
     return complex(2 / count * np.sum(samples * np.exp(-2j * np.pi * f * grid)))
+
+
+def detector_reading(t, v, f, periods):
+    """Mean of v over its last whole periods of f, with the ripple amplitudes left at f and at 2 f."""
+    t, v = _record(t, v)
+    f = _scalar("f", f, positive=True)
+    periods = _integer("periods", periods)
+    if periods < 1:
+        raise ValueError(f"periods must be at least 1, got {periods}")
+    span = t[-1] - t[0]
+    if span * f * (1 + 1e-12) < periods:
+        raise ValueError(f"record of {span} s holds fewer than {periods} periods at {f} Hz")
+
+    # A uniform grid over whole periods averages every harmonic of f to zero.
+    stop = t[-1]
+    start = stop - periods / f
+    count = max(2 * int(np.count_nonzero(t >= start)), 64 * periods)
+    _, samples = _resample(t, v, start, stop, count)
+    mean = float(np.mean(samples))
+    return mean, abs(tone(t, v, f, periods)), abs(tone(t, v, 2 * f, 2 * periods))
 
 
 def available_emf_amplitude(p_dbm, z0=50.0):

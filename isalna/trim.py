@@ -2,9 +2,12 @@ import math
 import numbers
 
 # TESTER TIMING
-FILTER_TAU_SECONDS = 20e-9                      # detector filter, slowest corner
-STEP_SECONDS = 5 * FILTER_TAU_SECONDS + 20e-9   # dwell on each code before the reading
-AVERAGE_SECONDS = 10e-9                         # voltmeter aperture at the end of the dwell
+FILTER_TAU_SECONDS = 6e-9                       # detector output, slowest corner
+STEP_SECONDS = 5 * FILTER_TAU_SECONDS + 10e-9   # dwell on each code, reading included
+READING_PERIODS = 16                            # carrier periods averaged at the end of the dwell
+
+# The detector passes the carrier itself to its output, so a reading over a part period would
+# carry a share of that ripple. The tester's aperture therefore spans whole carrier periods.
 
 
 def search(read, codes=range(8)):

@@ -2,13 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
-    inout vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out;
-    electrical vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out;
+module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out);
+    inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out;
+    electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out;
     electrical port, g, gi, fo, det, n1, n2, n3;
-
-    // TRIM
-    parameter integer code = 3 from [0:7];
 
     // GATE NETWORK
     parameter real cin = 2.4e-12 from (0:inf);     // input coupling
@@ -53,17 +50,23 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, test_en, test_out);
     parameter real c4 = 0;                         // V/V^4 on the mean of v^4
     parameter real tau = 15e-9 from (0:inf);
     parameter real rtest = 200 from (0:inf);       // test gate, kept low so tau alone sets the settling
-    parameter real ven = 0.5 from (0:1);           // test_en threshold over vdd
+    parameter real ven = 0.5 from (0:1);           // logic threshold of test_en and trim0 to trim2, over vdd
 
     // SUPPLY
     parameter real idd = 2.9e-3;                   // vdd pin, test mode off
     parameter real iddtest = 0;                    // extra in test mode
 
-    real vgs, vgs_held, u, u_held, vtap, enable;
+    real vgs, vgs_held, u, u_held, vtap, enable, code;
 
     // Every charge is written as ddt(C * V). With the constant outside, OpenVAF built an implicit
     // equation that lost the tank current in AC and the noise taken through n3.
     analog begin
+        // TRIM
+        // The pins draw no current, as the CMOS gates of the bank switches draw none.
+        code = 1 / (1 + exp(-(V(trim0, vss) - ven * V(vdd, vss)) / 0.02))
+            + 2 / (1 + exp(-(V(trim1, vss) - ven * V(vdd, vss)) / 0.02))
+            + 4 / (1 + exp(-(V(trim2, vss) - ven * V(vdd, vss)) / 0.02));
+
         // INPUT NOISE
         // Two unit noise nodes. The series voltage takes n1, and the shunt current takes n1 in phase,
         // n1 in quadrature at 1.57542 GHz (n3, n1 through a 1 ohm differentiator at 1e-3) and n2 alone,

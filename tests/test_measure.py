@@ -232,6 +232,30 @@ def test_mu_min_above_the_sweep_fails():
         measure.mu_min(pads([0.5, 0.6, 0.7]), above=2e9)
 
 
+def output_reflecting(s21_values, s22_values):
+    """Unilateral two-port with a matched input, where mu is 1 / |S22|."""
+    s = np.zeros((len(FREQ), 2, 2), dtype=complex)
+    s[:, 1, 0] = s21_values
+    s[:, 1, 1] = s22_values
+    return skrf.Network(frequency=skrf.Frequency.from_f(FREQ, unit="hz"), s=s, z0=Z0)
+
+
+@pytest.mark.parametrize("s22_values, expected_index", [([0.98, 0.5, 0.6], 2), ([0.98, 0.6, 0.5], 1)])
+def test_mu_where_gain_skips_points_without_gain(s22_values, expected_index):
+    network = output_reflecting([0.01, 3.0, 3.0], s22_values)
+    assert measure.mu_min(network)[0] == pytest.approx(1 / 0.98)
+    value, frequency = measure.mu_where_gain(network, -20.0)
+    assert value == pytest.approx(1 / s22_values[expected_index])
+    assert frequency == pytest.approx(FREQ[expected_index])
+
+
+def test_mu_where_gain_without_gain_fails():
+    with pytest.raises(ValueError):
+        measure.mu_where_gain(output_reflecting([0.01, 0.02, 0.05], [0.9, 0.9, 0.9]), -20.0)
+    with pytest.raises(ValueError):
+        measure.mu_where_gain(output_reflecting([0.5, 0.5, 0.5], [0.9, 0.9, 0.9]), math.nan)
+
+
 def test_mu_rejects_non_network():
     with pytest.raises(ValueError):
         measure.mu(np.zeros((3, 2, 2)))
@@ -274,6 +298,53 @@ def test_tone_rejects_garbled_record():
         measure.tone(time[::-1], np.sin(2 * np.pi * F_GPS * time), F_GPS)
     with pytest.raises(ValueError):
         measure.tone(time, np.sin(2 * np.pi * F_GPS * time)[:-1], F_GPS)
+
+
+def test_detector_reading_of_a_rippled_level():
+    time = uneven_time(40e-9, 5e-12)
+    level = 0.7 + 0.004 * np.cos(2 * np.pi * F_GPS * time + 0.4) + 0.0015 * np.cos(4 * np.pi * F_GPS * time - 1.1)
+    reading, ripple, ripple_2f = measure.detector_reading(time, level, F_GPS, 16)
+    assert reading == pytest.approx(0.7, abs=2e-6)
+    assert ripple == pytest.approx(0.004, rel=1e-3)
+    assert ripple_2f == pytest.approx(0.0015, rel=5e-3)
+
+
+def test_detector_reading_takes_the_last_periods():
+    time = uneven_time(40e-9, 5e-12)
+    window_start = time[-1] - 16 / F_GPS
+    level = np.where(time < window_start - 1e-9, 0.2, 0.7) + 0.01 * np.sin(2 * np.pi * F_GPS * time)
+    reading, ripple, _ = measure.detector_reading(time, level, F_GPS, 16)
+    assert reading == pytest.approx(0.7, abs=1e-5)
+    assert ripple == pytest.approx(0.01, rel=1e-3)
+
+
+def test_detector_reading_over_a_part_period_differs():
+    time = uneven_time(40e-9, 5e-12)
+    level = 0.7 + 0.02 * np.sin(2 * np.pi * F_GPS * time)
+    whole, _, _ = measure.detector_reading(time, level, F_GPS, 16)
+    tail = time >= time[-1] - 15.5 / F_GPS
+    part = np.trapezoid(level[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    assert whole == pytest.approx(0.7, abs=1e-5)
+    assert abs(part - 0.7) > 1e-4
+
+
+@pytest.mark.parametrize("periods", [0, 70, 2.5, True])
+def test_detector_reading_rejects_bad_periods(periods):
+    time = uneven_time(40e-9, 5e-12)
+    with pytest.raises(ValueError):
+        measure.detector_reading(time, np.ones_like(time), F_GPS, periods)
+
+
+def test_detector_reading_rejects_garbled_record():
+    time = uneven_time(40e-9, 5e-12)
+    level = np.ones_like(time)
+    with pytest.raises(ValueError):
+        measure.detector_reading(time[::-1], level, F_GPS, 16)
+    with pytest.raises(ValueError):
+        measure.detector_reading(time, level[:-1], F_GPS, 16)
+    level[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.detector_reading(time, level, F_GPS, 16)
 
 
 def test_available_emf_amplitude():

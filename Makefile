@@ -22,11 +22,12 @@ build/requirements.stamp: requirements.txt
 # Magic runs in an empty folder, so no stale .mag file is drawn over.
 layout: build/gds/isalna_core.gds
 
-build/gds/isalna_core.gds: layout/isalna_core.tcl
-	rm -rf build/layout && mkdir -p build/layout build/gds
+build/gds/isalna_core.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build/layout build/gds build/lef
 	cd build/layout && $(MAGIC) ../../layout/isalna_core.tcl > magic.log 2>&1
 	@grep -q "^isalna_core written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py build/layout/isalna_core.gds
+	mv build/layout/isalna_core.lef build/lef/isalna_core.lef
 	mv build/layout/isalna_core.gds $@
 
 # MODEL

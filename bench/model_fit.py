@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from bench import fixture
-from isalna import fit, measure
+from isalna import fit, measure, trim
 from isalna.spice import Session
 
 F0 = fixture.F0
@@ -23,8 +23,7 @@ TONE_PERIODS = 8
 # Ascending tap levels with a dwell of whole periods each, so every step adds a coherent sine.
 DETECTOR_TAPS_MV = (25.0, 40.0, 63.0, 100.0, 140.0)
 DETECTOR_FIT_MV = (40.0, 100.0)
-DETECTOR_DWELL_PERIODS = 126              # 80 ns
-DETECTOR_APERTURE = 10e-9
+DETECTOR_DWELL_PERIODS = 63               # 40 ns, the tester's dwell
 
 # Noiseless source impedances for the input noise, from near a short to 150 ohm and both reactances.
 NOISE_SOURCES = ((1e-3, 0.0), (50.0, 0.0), (150.0, 0.0), (50.0, -50.0), (20.0, 40.0))
@@ -329,8 +328,8 @@ def detector_run(session, emfs, tap_vector):
     """Stepped-tone transient with test mode on: tap amplitude, reading and filter time constant.
 
     Each dwell adds a coherent sine, so the amplitude steps at the dwell's start. The reading is the
-    mean over the voltmeter aperture at the dwell's end, the tap amplitude from the last ten periods
-    there. The time constant is read on the largest step, where the reading rises furthest.
+    mean over the tester's whole carrier periods at the dwell's end, the tap amplitude from the last
+    ten periods there. The time constant is read on the largest step, where the reading rises furthest.
     """
     dwell = DETECTOR_DWELL_PERIODS / F0
     session.cmd(f"alterparam amplitude={emfs[0]:.9g}")
@@ -348,8 +347,8 @@ def detector_run(session, emfs, tap_vector):
     taps, readings = [], []
     for index in range(len(emfs)):
         end = (index + 1) * dwell
-        window = (time >= end - DETECTOR_APERTURE) & (time <= end)
-        readings.append(float(np.trapezoid(reading[window], time[window]) / (time[window][-1] - time[window][0])))
+        window = (time >= end - (trim.READING_PERIODS + 2) / F0) & (time <= end)
+        readings.append(measure.detector_reading(time[window], reading[window], F0, trim.READING_PERIODS)[0])
         kept = (time >= end - 12 / F0) & (time <= end)
         taps.append(abs(measure.tone(time[kept], tap[kept], F0, periods=10)))
 
@@ -360,9 +359,10 @@ def detector_run(session, emfs, tap_vector):
     begin, end = step * dwell, (step + 1) * dwell
     low = readings[step - 1] if step else float(reading[0])
     grid = np.linspace(begin, end, 4000)
-    smooth = np.convolve(np.interp(grid, time, reading), np.ones(50) / 50, mode="same")
+    period = round(4000 / DETECTOR_DWELL_PERIODS)
+    smooth = np.convolve(np.interp(grid, time, reading), np.ones(period) / period, mode="same")
     target = low + (1 - math.exp(-1)) * (readings[step] - low)
-    crossing = grid[np.argmax(smooth[25:-25] >= target) + 25]
+    crossing = grid[np.argmax(smooth[period:-period] >= target) + period]
     tau = float(crossing - begin)
 
     for index in range(1, len(emfs)):

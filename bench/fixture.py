@@ -1,6 +1,7 @@
 """The test fixture around isalna_core: ports, board coils, host pins and the tester's voltmeter."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -35,6 +36,12 @@ def signoff_files():
             sys.exit(f"{name} is not set to a file: run this bench through signoff")
         files.append(Path(path))
     return files
+
+
+def print_cpu_seconds():
+    """CPU time of this bench process, ngspice's included, for the table of run cost by bench."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 def work_folder():

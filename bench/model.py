@@ -65,6 +65,8 @@ def main():
     for name, value in params.items():
         print(f"fit_{name} = {value:.6g}")
 
+    fixture.print_cpu_seconds()
+
 
 if __name__ == "__main__":
     main()

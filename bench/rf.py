@@ -27,16 +27,19 @@ def main():
     session.cmd("save v(p1) v(p2) v(test_out)")
 
     # TRIM SEARCH
-    ripples = {}
+    ripples, records = {}, {}
 
     def read(code):
         fixture.set_state(session, code, test=1)
         time = tone_run(session, trim.STEP_SECONDS)
-        reading, *ripples[code] = measure.detector_reading(time, session.vector("v(test_out)"), F0, trim.READING_PERIODS)
+        records[code] = time, session.vector("v(test_out)")
+        reading, *ripples[code] = measure.detector_reading(*records[code], F0, trim.READING_PERIODS)
         return reading
 
     code, readings = trim.search(read, fixture.CODES)
     contrast = trim.contrast(readings, code)
+    # The chosen code's reading rises furthest from rest, from the tone's start at zero.
+    settle, tau = measure.settling(*records[code], F0, trim.READING_PERIODS)
 
     # CW GAIN, TEST MODE OFF
     fixture.set_state(session, code, test=0)
@@ -73,7 +76,7 @@ def main():
         "cw_gain_db": cw_gain, "s21_db": s21_f0, "gain_gap_db": abs(cw_gain - s21_f0), "nf_db": nf, "s11_max_db": s11_max, "s22_max_db": s22_max,
         "peak_error_pct": peak_error, "peak_signed_pct": peak_signed, "peak_ghz": f_peak / 1e9,
         "code_error_steps": measure.code_error_steps(code, best), "code": code, "best_code": best,
-        "reading_contrast_mv": 1e3 * contrast,
+        "reading_contrast_mv": 1e3 * contrast, "reading_settle_ns": 1e9 * settle, "reading_tau_ns": 1e9 * tau,
     }
     for index, value in enumerate(readings):
         figures[f"reading{index}_mv"] = 1e3 * value
@@ -82,6 +85,8 @@ def main():
     figures |= {f"s21_code{index}_db": value for index, value in enumerate(gains)}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    fixture.print_cpu_seconds()
 
 
 if __name__ == "__main__":

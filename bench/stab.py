@@ -34,6 +34,8 @@ def main():
         print(f"{name}_code = {code}")
         print(f"{name}_test = {test}")
 
+    fixture.print_cpu_seconds()
+
 
 if __name__ == "__main__":
     main()

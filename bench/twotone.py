@@ -52,6 +52,8 @@ def main():
     for name in ("gm", "g2", "g3", "gmf", "g2f", "g3f"):
         print(f"fit_{name} = {params[name]:.6g}")
 
+    fixture.print_cpu_seconds()
+
 
 if __name__ == "__main__":
     main()

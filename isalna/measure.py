@@ -328,6 +328,46 @@ def detector_reading(t, v, f, periods):
     return mean, abs(tone(t, v, f, periods)), abs(tone(t, v, 2 * f, 2 * periods))
 
 
+def settling(t, v, f, periods, fraction=0.01):
+    """Settling of a rising or falling detector output that carries ripple at f.
+
+    The output is averaged over a sliding period of f, and its final level is the mean over the last
+    whole periods. Returns the time from the record's start until the average stays within the
+    fraction of the step, and the time constant from the slope between 30% and 3% of the step left.
+    """
+    t, v = _record(t, v)
+    f = _scalar("f", f, positive=True)
+    fraction = _scalar("fraction", fraction, positive=True)
+    if not fraction < 0.03:
+        raise ValueError(f"fraction must be under 0.03, got {fraction}")
+    final = detector_reading(t, v, f, periods)[0]
+
+    samples_per_period = 64
+    count = int((t[-1] - t[0]) * f * samples_per_period)
+    if count < 2 * samples_per_period:
+        raise ValueError("record holds fewer than two periods")
+    grid, samples = _resample(t, v, t[0], t[-1], count)
+    kernel = np.ones(samples_per_period) / samples_per_period
+    smooth = np.convolve(samples, kernel, mode="valid")
+    centre = grid[samples_per_period // 2: samples_per_period // 2 + smooth.size]
+    step = final - smooth[0]
+    if step == 0:
+        raise ValueError("the output does not move")
+    left = np.abs(smooth - final) / abs(step)
+
+    def last_above(level):
+        above = np.flatnonzero(left > level)
+        if above.size == 0:
+            raise ValueError(f"the output starts within {level} of its final level")
+        if above[-1] == left.size - 1:
+            raise ValueError(f"the output has not settled within {level} of its step by the record's end")
+        return centre[above[-1] + 1]
+
+    settle = last_above(fraction) - t[0]
+    tau = (last_above(0.03) - last_above(0.3)) / math.log(10)
+    return float(settle), float(tau)
+
+
 def available_emf_amplitude(p_dbm, z0=50.0):
     p_dbm = _scalar("p_dbm", p_dbm)
     z0 = _scalar("z0", z0, positive=True)

@@ -5,7 +5,7 @@
 module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out);
     inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out;
     electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out;
-    electrical port, g, gi, fo, det, n1, n2, n3;
+    electrical port, g, gi, fo, fo_dc, det, n1, n2, n3;
 
     // GATE NETWORK
     parameter real cin = 2.4e-12 from (0:inf);     // input coupling
@@ -49,6 +49,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, t
     parameter real c2 = 0;                         // V/V^2 on the mean of v^2
     parameter real c4 = 0;                         // V/V^4 on the mean of v^4
     parameter real tau = 15e-9 from (0:inf);
+    parameter real tau_ac = 2e-9 from (0:inf);     // tap coupling, Cdet into its bias resistor
     parameter real rtest = 200 from (0:inf);       // test gate, kept low so tau alone sets the settling
     parameter real ven = 0.5 from (0:1);           // logic threshold of test_en and trim0 to trim2, over vdd
 
@@ -106,8 +107,11 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, t
         I(fo, rf_out) <+ ddt(cout * V(fo, rf_out));
 
         // DETECTOR
-        // The filtered mean of v^2 and v^4 at the tap, so no envelope is needed.
-        vtap = V(fo, vss);
+        // The filtered mean of v^2 and v^4 at the tap, so no envelope is needed. The tap is AC-coupled
+        // as in the circuit, so the follower's own rectified shift at fo stays out of the reading.
+        I(fo_dc, vss) <+ V(fo_dc, vss) - V(fo, vss);
+        I(fo_dc, vss) <+ ddt(tau_ac * V(fo_dc, vss));
+        vtap = V(fo, fo_dc);
         I(det, vss) <+ V(det, vss) - (c2 * vtap * vtap + c4 * vtap * vtap * vtap * vtap);
         I(det, vss) <+ ddt(tau * V(det, vss));
         enable = 1 / (1 + exp(-(V(test_en, vss) - ven * V(vdd, vss)) / 0.02));

@@ -347,6 +347,32 @@ def test_detector_reading_rejects_garbled_record():
         measure.detector_reading(time, level, F_GPS, 16)
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_settling_of_a_rippled_exponential(direction):
+    time = uneven_time(60e-9, 5e-12)
+    level = 0.6 + direction * 0.1 * (1 - np.exp(-time / 4e-9)) + 0.003 * np.cos(2 * np.pi * F_GPS * time)
+    settle, tau = measure.settling(time, level, F_GPS, 16)
+    assert tau == pytest.approx(4e-9, rel=0.03)
+    assert settle == pytest.approx(4e-9 * math.log(100), rel=0.03)
+
+
+def test_settling_time_counts_from_the_record_start():
+    time = uneven_time(60e-9, 5e-12)
+    level = 0.6 + 0.1 * (1 - np.exp(-time / 4e-9))
+    settle, _ = measure.settling(time + 100e-9, level, F_GPS, 16)
+    assert settle == pytest.approx(4e-9 * math.log(100), rel=0.03)
+
+
+def test_settling_refuses_an_unsettled_or_flat_output():
+    time = uneven_time(40e-9, 5e-12)
+    with pytest.raises(ValueError):
+        measure.settling(time, 0.6 + 0.1 * (1 - np.exp(-time / 20e-9)), F_GPS, 16)
+    with pytest.raises(ValueError):
+        measure.settling(time, np.full_like(time, 0.6), F_GPS, 16)
+    with pytest.raises(ValueError):
+        measure.settling(time, 0.6 + 0.1 * (1 - np.exp(-time / 4e-9)), F_GPS, 16, fraction=0.3)
+
+
 def test_available_emf_amplitude():
     assert measure.available_emf_amplitude(-30.0) == pytest.approx(0.02)
     assert measure.available_emf_amplitude(0.0, z0=50.0) == pytest.approx(math.sqrt(0.4))

@@ -13,3 +13,12 @@ The CI run of commit "M4 in 38 fingers" failed the row at slow_cold with 6.66: t
 
 ## Fix
 The model's g2 and g3 terms now take a swing held under a limit, v / (1 + (v / vlim)^4)^(1/4), which leaves them unchanged to fifth order. The bench sets vlim to five times the swing at the top single tone. The two-tone at -35 dBm a tone peaks at about a fifth of it, and the model's IIP3 moved by 0.03 dB at tt and slow_cold (hand runs of the model on the fits of that CI run). The level matching now repeats the scaling, up to 12 times, until every model tap is within 0.5% of the transistors'. `signoff sim signoff/isalna.toml model twotone --corner tt,slow_cold` with both changes gave a model tap of 110.0 mV against 110.5 mV at the top level at slow_cold, a reading of 236.7 mV against 253.9 mV, and the row at 0.68 there and 0.45 at tt. The model's IIP3 read -14.51 dBm at tt and -16.53 dBm at slow_cold.
+
+## Third miss, on the redrawn core at slow_cold
+The first sign-off run of the compact core (`signoff run signoff/isalna.toml`, commit "Core redrawn in one script a cell") failed the row at slow_cold with 3.02: at the top level the model's rise was 191 mV against 274 mV, at the same tap amplitude of 115 mV. The law fitted at 40 and 100 mV gives about 258 mV there.
+
+## Cause
+The model's detector took the whole voltage at fo, DC included. The follower's second-order term rectifies, so fo shifts in DC with the square of the swing, and with the new sink (four wide fingers) that shift grew large enough at the top level to move the model's v^2 and v^4 terms. In the circuit the tap is AC-coupled through Cdet into its 15 kohm bias resistor, so the detector never sees that shift.
+
+## Fix
+The model's tap is now AC-coupled too: fo less its own low-pass with tau_ac of 2 ns, about Cdet into the bias resistor, far below the carrier. `signoff sim signoff/isalna.toml model --corner slow_cold,tt,fast_hot` then gave 0.19, 0.36 and 0.26, with the top rise at slow_cold 269.5 mV against 274.0 mV.

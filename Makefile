@@ -84,7 +84,7 @@ currents: setup layout
 	signoff sim signoff/isalna.toml currents --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5 --out build/currents
 
 detector-sweep: setup layout
-	signoff sim signoff/isalna.toml detector_sweep --corner slow_cold,fast_hot
+	signoff sim signoff/isalna.toml detector_sweep --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
 
 JOBS ?= 8
 CROSSINGS := ff_low_hot_bcs,ss_low_cold_bcs,ff_high_cold_wcs,ss_high_hot_wcs

@@ -11,10 +11,10 @@ xbias vdd 0 vg1 vg4 bias
 
 * M1 LOAD
 xgate_res vg1 g1 0 rppd w=0.5u l=19u b=0
-xm1 m1_drain g1 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
-+ as=19.44p ad=18.24p ps=113.7u pd=105.1u
-xm2 lna_vdd lna_vdd m1_drain 0 sg13_lv_nmos w=96u l=0.13u ng=24
-+ as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xm1 m1_drain g1 0 0 sg13_lv_nmos w=96u l=0.13u ng=8
++ as=18.24p ad=18.24p ps=99.04u pd=99.04u
+xm2 lna_vdd lna_vdd m1_drain 0 sg13_lv_nmos w=96u l=0.13u ng=8
++ as=18.24p ad=18.24p ps=99.04u pd=99.04u
 
 * GM PROBES
 * Two more M1 devices with their gates 2 mV above and below g1 and their drains
@@ -24,14 +24,14 @@ vprobe_up g1_up g1 2m
 vprobe_down g1_down g1 -2m
 eprobe_up up_drain 0 m1_drain 0 1
 eprobe_down down_drain 0 m1_drain 0 1
-xm1_up up_drain g1_up 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
-+ as=19.44p ad=18.24p ps=113.7u pd=105.1u
-xm1_down down_drain g1_down 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
-+ as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xm1_up up_drain g1_up 0 0 sg13_lv_nmos w=96u l=0.13u ng=8
++ as=18.24p ad=18.24p ps=99.04u pd=99.04u
+xm1_down down_drain g1_down 0 0 sg13_lv_nmos w=96u l=0.13u ng=8
++ as=18.24p ad=18.24p ps=99.04u pd=99.04u
 
 * M4 LOAD
-xm4 sink_drain vg4 0 0 sg13_lv_nmos w=100u l=0.3u ng=40
-+ as=19.75p ad=19p ps=120.8u pd=115.2u
+xm4 sink_drain vg4 0 0 sg13_lv_nmos w=72u l=0.3u ng=4
++ as=19.08p ad=13.68p ps=110.12u pd=73.52u
 
 .control
 set num_threads=1

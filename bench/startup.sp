@@ -78,5 +78,6 @@ if abs(ratio_brown - 1) > abs(current_ratio - 1)
   let current_ratio = ratio_brown
 end
 echo "current_ratio = $&current_ratio"
+rusage totalcputime
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The table keeps each finding with the test or run that covers it.
+The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The plan for the run cost, the compact core and the second band was read a third time, which gave F15 to F18. F16 and F18 are covered here, and F15 and F17 belong to the second band, which is not built yet. The table keeps each finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,16 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - low
      - The model's detector is the filtered mean of even powers of v(t).
      - bench/model.py fits c2 and c4 at 40 and 100 mV peak and compares the model's readings with the transistors' at 25, 63 and 140 mV peak (row model_detector, at every corner).
+   * - F16
+     - The run-cost budget did not add up. With a second band CI would hold 26 rf runs, about 104 CPU minutes at a 4 minute rf run, against 120 for everything, while the rest already took 76 CPU minutes.
+     - medium
+     - Plain devices in wide fingers (293 extracted MOS fingers down to 119) and a detector that settles in 40 ns a code instead of 120 ns. The budget is 90 CPU minutes for one band and 150 for two, with one rf run at tt under 3 minutes.
+     - The README's table of CPU minutes by bench (doc/cpu_table.py, from the CI run) and the CPU time that .ci/run prints at its end.
+   * - F18
+     - A single-ended square-law detector passes the carrier itself to its output. With a fast filter the ripple is several mV, and a reading over a part period carries part of it, enough to move the chosen code.
+     - low
+     - The reading is the mean over 16 whole carrier periods at the end of the dwell (isalna.measure.detector_reading), and the ripple at the carrier and at twice it is printed beside every reading.
+     - The rf bench prints readingN_ripple_f0_mv and readingN_ripple_2f0_mv beside each of the eight readings, at every corner and in every sample. tests/test_measure.py holds a known answer with ripple at both frequencies and a case where a part-period mean reads wrong.
    * - C1
      - The RF path was simulated without the kit's RF model. NF read 1.63 dB at tt, and 2.23 dB with rfmode=1 on M1, M2 and M3.
      - high
@@ -100,7 +110,7 @@ The plan of isalna was reviewed before any design work by readers who had only t
    * - C2
      - mu_min sat on the sweep's lower edge, 0.1 GHz, equal for all codes, because the DC-blocked ports turn lossless there and mu tends to 1. The row printed an asymptote and not a margin.
      - medium
-     - The stab bench sweeps 0.1 to 20 GHz for every code with test_en low and high, and prints mu_min with its frequency, code and test mode, and the least mu above 0.5 GHz as the margin.
+     - The stab bench sweeps 0.1 to 100 GHz for every code with test_en low and high, and prints mu_min with its frequency, code and test mode. Above 10 GHz S21 falls under -40 dB and mu tends to 1 / abs(S22) as the output turns reactive, so the margin is the least mu where S21 is above -20 dB, printed with its frequency, code and test mode.
      - stability row at every corner. The README gives both figures.
    * - C3
      - The start-up is kicked by the supply ramp alone, and the bench stopped at 100 us ramps.

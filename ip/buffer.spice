@@ -10,7 +10,7 @@ xm3 vdd tank fo vss sg13_lv_nmos w=120u l=0.13u ng=12 rfmode=1
 
 * CURRENT SINK
 xm4 fo vg4 vss vss sg13_lv_nmos w=72u l=0.3u ng=4
-+ as=19.08p ad=13.68p ps=110.12u pd=73.52u           ; 2.45 mA at tt from the bias replica, Vdsat under 0.15 V
++ as=19.08p ad=13.68p ps=110.12u pd=73.52u           ; 2.4 mA at tt from the bias replica, Vdsat under 0.15 V
 
 * OUTPUT COUPLING
 xcout1 fo rf_out cap_cmim w=28.58u l=28.58u           ; six units of 7.4 pF together, 14 ohm of reactance at f0

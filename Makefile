@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: setup layout model lub lub-kit sim test check signoff plot record twotone-transistor currents detector-sweep crossings clean
+.PHONY: setup layout model lub lub-kit sim test check signoff plot record cost twotone-transistor currents detector-sweep crossings clean
 
 # PYTHON PACKAGES
 # A stamp under build/ marks a machine whose Python already imports every package of requirements.txt.
@@ -76,6 +76,12 @@ record: setup
 	$(PYTHON) doc/plots/readings.py $(RUN) doc/plots/readings.png
 	$(PYTHON) doc/plots/response.py $(RUN)/spec/rf/tt doc/plots/response_tt.png
 	$(PYTHON) doc/plots/twotone.py $(RUN)/spec/twotone/tt doc/plots/twotone_tt.png
+
+# CPU minutes by bench, from the same run and the core's own run beside it
+CORE_RUN ?= $(dir $(RUN))isalna_core
+
+cost:
+	$(PYTHON) doc/cpu_table.py $(RUN) $(CORE_RUN)
 
 twotone-transistor: setup layout
 	signoff sim signoff/isalna.toml twotone_transistor --corner tt,slow_cold -j 2 --out build/twotone_transistor

@@ -8,7 +8,7 @@ M1 and M2 have 8 fingers of 12 um each (w=96u ng=8), and their gates are contact
 
 ## Runs
 
-Each run was one rf run at tt with no mismatch, in a scratch configuration that took the lna from its extracted layout (drawn alone by `draw_input lna` in layout/isalna_core.tcl) and bias, buffer, bank and detector from their schematics. All three ran with the first-cut bias (1:24 replica) and the 40 um Cin already split into four 20 um units. The trim chose code 3 in every run, which was also the best-S21 code. The scratch configuration is not kept.
+Each run was one rf run at tt with no mismatch, in a scratch configuration that took the lna from its extracted layout (drawn alone by an option of the single layout script of that time, since removed) and bias, buffer, bank and detector from their schematics. All three ran with the first-cut bias (1:24 replica) and the 40 um Cin already split into four 20 um units. The trim chose code 3 in every run, which was also the best-S21 code. The scratch configuration is not kept.
 
 | lna | RF fingers | wall time | NF | S21 | S11 max | S22 max |
 |---|---|---|---|---|---|---|

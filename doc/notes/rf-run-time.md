@@ -7,3 +7,6 @@ The extracted netlist holds 295 MOS fingers against about 60 instances in the sc
 
 ## Fix
 The rf bench (and the two-tone bench, which runs the same core) gets `minutes = 60` in signoff/isalna.toml. The whole CI run then takes about an hour, against the 30 minutes aimed at. The way to shorten it is fewer fingers: the bank switches (84 fingers), the M4 sink (40) and the PMOS mirror (about 45) are plain devices drawn in narrow fingers, and each finger is simulated on its own.
+
+## Cut
+The core was redrawn with the plain devices in wide fingers (119 extracted MOS fingers against 295, 28 of them still RF fingers), and the detector now settles in 40 ns a code instead of 120 ns, so the eight trim transients shrank by three. One rf run at tt took 1 min 58 s on an otherwise idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, commit 9bac09b), and the benches are back on signoff's default limit of 30 minutes.

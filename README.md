@@ -12,21 +12,24 @@ isalna is a low-noise amplifier hard macro for the GNSS L1 band (1.57542 GHz), b
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the application circuit, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the same run, the sign-off run in CI on commit a7db629. Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot.
+The datasheet (doc/datasheet.md) gives the pins, the application circuit, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the same run, the sign-off run in CI on commit a66ff1e. Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot.
 
 | Row | Limit | tt | Worst corner | 8 mismatch samples at tt | Source |
 |---|---|---|---|---|---|
-| S21 at 1.57542 GHz after trim | at least 12 dB | 17.80 dB | 15.71 dB (slow_hot) | 17.5 to 18.8 dB | extracted |
-| NF at 1.57542 GHz, 290 K source | at most 4.0 dB | 1.67 dB | 2.35 dB (slow_hot) | 1.57 to 1.71 dB | extracted |
-| S11, 1.565 to 1.586 GHz | at most -8 dB | -21.6 dB | -12.0 dB (slow_cold) | -25.6 to -20.1 dB | extracted |
-| S22, 1.565 to 1.586 GHz | at most -8 dB | -12.2 dB | -9.9 dB (fast_hot) | -13.2 to -10.3 dB | extracted |
-| S21 peak from 1.57542 GHz, chosen code | at most 3% | 0.11% | 0.92% (slow_cold) | | extracted |
+| S21 at 1.57542 GHz after trim | at least 12 dB | 17.74 dB | 15.38 dB (slow_hot) | 17.2 to 18.7 dB | extracted |
+| NF at 1.57542 GHz, 290 K source | at most 4.0 dB | 1.67 dB | 2.39 dB (slow_hot) | 1.57 to 1.74 dB | extracted |
+| S11, 1.565 to 1.586 GHz | at most -8 dB | -21.6 dB | -11.9 dB (slow_hot) | -26.0 to -19.3 dB | extracted |
+| S22, 1.565 to 1.586 GHz | at most -8 dB | -12.7 dB | -10.2 dB (fast_cold) | -13.9 to -11.3 dB | extracted |
+| S21 peak from 1.57542 GHz, chosen code | at most 3% | 0.12% | 0.46% (fast_cold) | | extracted |
 | Chosen code against best-S21 code | at most 1 step | 0 | 0 (every corner) | 0 in every sample | extracted |
-| IIP3, tones at 1.574 and 1.576 GHz | at least -20 dBm | -14.51 dBm | -16.53 dBm (slow_cold) | | model |
-| DC power, test mode off | at most 12 mW | 5.81 mW | | | extracted |
-| Stability, least mu over 0.1 to 20 GHz | at least 1 | 1.069 | 1.049 (fast_cold) | | extracted |
+| IIP3, tones at 1.574 and 1.576 GHz | at least -20 dBm | -14.46 dBm | -15.60 dBm (slow_cold) | | model |
+| DC power, test mode off | at most 12 mW | 5.69 mW | | | extracted |
+| Stability, least mu over 0.1 to 100 GHz | at least 1 | 1.048 | 1.042 (slow_hot, at 100 GHz) | | extracted |
+| Stability margin, least mu where S21 is above -20 dB | | 1.68 at 0.37 GHz | 1.42 at 0.32 GHz (fast_hot) | | extracted |
 | Start-up, current ratio after every ramp and the brown-out | 0.95 to 1.05 | 1.000 | 1.000 (every corner) | | extracted |
-| Model S21 against the transistors | at most 1 dB | 0.26 dB | 0.26 dB (tt) | | model and extracted |
+| Model S21 against the transistors | at most 1 dB | 0.27 dB | 0.29 dB (slow_hot) | | model and extracted |
+
+The least mu over the whole sweep falls on one of its edges at every corner, where mu tends to 1 for reasons that are not margins (the datasheet's Results section), so the margin is read where the amplifier has gain.
 
 ![S21, S11, S22 and NF at tt](doc/plots/response_tt.png)
 
@@ -34,36 +37,52 @@ The plot is drawn by doc/plots/response.py from the rf bench's tt folder of that
 
 ## Layout
 
-The core is drawn by layout/isalna_core.tcl, one Magic script that places the kit's devices and wires them, and `make layout` writes build/gds/isalna_core.gds from it. A short KLayout step (layout/add_extblock.py) adds the resistor marker (EXTBlock) that Magic leaves out of rppd in the GDS, without which no resistor is extracted. The signal runs left to right: rf_in, Cin and Cex into the M1 and M2 array, the tank band on TopMetal2 over the bank, then the follower and Cout to rf_out, with the detector beside the follower output.
+The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: layout/procs.tcl holds the drawing procedures, layout/input.tcl draws the input cell (lna and bias), layout/bank.tcl the bank cell, layout/output.tcl the output cell (buffer and detector), and layout/isalna_core.tcl places the three cells side by side, runs vg4 across the bank, labels the pins and writes the GDS and the LEF view. `make layout` writes build/gds/isalna_core.gds and build/lef/isalna_core.lef. A short KLayout step (layout/add_extblock.py) adds the resistor marker (EXTBlock) that Magic leaves out of rppd in the GDS, without which no resistor is extracted. The signal runs left to right: rf_in, Cin and Cex into the M1 and M2 array, the tank band on TopMetal2 over the bank, then the follower and Cout to rf_out, with the detector below the follower.
 
 ![Layout of isalna_core](doc/plots/layout.png)
 
-| Block | Layout |
-|---|---|
-| lna | M1 and M2 in one diffusion row, 8 fingers of 12 um each with drains merged, the 1:8 replica pair at the edge and dummies at both ends, in its own tie ring. Cin, Cex and the cascode filter beside it. The M1 source runs to the ls pin in a 14 um TopMetal2 strap about 70 um long. |
-| bias | Constant-gm pair as a common-centroid row of 20 unit fingers with dummies, PMOS mirror in two rows of 12 um by 2 um fingers with the diode and unit in the middle, in its own tie ring |
-| bank | Seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, four fixed MIM units above it |
-| buffer | M3 in 12 fingers of 10 um, M4 in 38 fingers, Cout as six MIM units |
-| detector | Bias copy, detector device and offset sink interdigitated, PMOS mirror interdigitated. The buffer and the detector each sit in a tie ring |
+| Cell | Size | Layout |
+|---|---|---|
+| input | 80 x 200 um | M1 and M2 in one diffusion row, 8 fingers of 12 um each with drains merged, the 1:8 replica pair at the row's end and dummies at both ends, in its own tie ring. The M1 source runs about 59 um to the ls pin on TopMetal2. The constant-gm pair as x W W U W W x in 4 um fingers, the PMOS mirror as one row of 24 um fingers with the diode and unit mirror in the middle and the vg1 and vg4 fingers spread symmetrically about them. The eight decoupling MIMs sit over the bias devices |
+| bank | 36.7 x 200 um | Seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them |
+| output | 76 x 200 um | M3 in 12 fingers of 10 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3. The buffer and the detector each sit in a tie ring |
 
-signoff/isalna_core.toml reports zero errors in the kit's DRC deck and an LVS match, and an area of 91,200 um² (380 um by 240 um), against the plan's target of 0.06 mm². Below its units the bank cell is only its vss plane and the trim lines, which a later floorplan can take back.
+signoff/isalna_core.toml reports zero errors in the kit's DRC deck, an LVS match, the LEF view passed and an area of 38,540 um² (192.7 um by 200 um), against the plan's 0.055 mm² for this step and 0.06 mm² with the second bank. The extracted core holds 119 MOS fingers (75 NMOS and 44 PMOS, 8 dummies among them), against 293 in the earlier drawing and the plan's 150. The bank cell is one column, so the second bank can stand beside it.
 
-The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 18.8 um. The pending list keeps this as a 'tool:' row.
+The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 16.2 um. The pending list keeps this as a 'tool:' row.
 
-## Run time
+## Run cost
 
-One rf run at tt on the extracted core took 18 min 30 s (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, with four other jobs on the machine), against 83 s for the schematic with the RF model. In an earlier CI run, of commit "Drop the output cell's own EXTBlock hints", with eight runs sharing 8 cores, the rf runs took 21 to 24 minutes, and slow_cold took 31 min 20 s. The rf bench therefore has 60 minutes before signoff stops it (doc/notes/rf-run-time.md). Most of the time goes into the roughly 290 MOS fingers of the extracted netlist, 28 of them with the RF model.
+Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the detector settles in 40 ns a code, so the trim's eight transients are a third of their earlier length.
 
-The model and twotone benches each fit the model on the extracted core at their corner, which adds AC runs, three single-tone transients and, in the model bench, a 400 ns stepped detector transient. A model bench took about 11 minutes at tt with little else on the machine.
+- One rf run at tt on the extracted core took 2 min 8 s on an otherwise idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, commit a66ff1e), against 9.5 minutes before the redraw. The plan's budget is 3 minutes.
+- The whole CI run (`.ci/run` on a clean clone of commit a66ff1e, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs) took 7 min 59 s on 8 cores and 50.3 CPU minutes (user 49.5 and system 0.8, as `times` prints at the end of .ci/run), against the plan's 90 CPU minutes for one band. On a 2-core machine that is about 25 minutes.
 
-The whole CI run (`.ci/run` on a clean clone of commit a7db629, with ../shared beside it and an empty HOME: installs, tests, the model's compilation, the LU.b check and the sign-off runs) took 65 min 34 s on 8 cores, against the 30 minutes aimed at. signoff/isalna.toml and signoff/isalna_core.toml both ended SIGNOFF PASS, and all three planted faults were caught: the start-up that never releases failed the startup row, the starved follower sink failed the iip3 row on the model, and the slip in the bank order failed LVS. The CI run of the commit before it failed the model_detector row at slow_cold (doc/notes/model-detector.md). Commits after a7db629 change only the documents and the plots drawn from that run.
+CPU minutes by bench in that run, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
+
+| Configuration | Bench | Runs | CPU minutes |
+|---|---|---|---|
+| isalna | rf | 13 | 23.7 |
+| isalna | model | 5 | 9.3 |
+| isalna | fault start_release_open (startup at every corner) | 5 | 4.7 |
+| isalna | startup | 5 | 4.2 |
+| isalna | fault sink_mirror_slip (twotone at every corner) | 5 | 3.2 |
+| isalna | twotone | 5 | 2.7 |
+| isalna | stab | 5 | 1.2 |
+| isalna | dc | 1 | 0.1 |
+| isalna_core | dc | 1 | 0.1 |
+| all | simulation | | 49.2 |
+
+The rest, about 1 CPU minute, is the installs, the tests, Magic, DRC, LVS and extraction. The rf bench is still half of the cost, each run being the eight trim transients of 40 ns at a 10 ps step, the CW-gain transient, the AC runs and the noise. The model bench no longer dominates (1.8 minutes a run, against 8 to 11 before), and stab takes 11 to 16 s a run at every corner, slow_cold included.
+
+All three planted faults were caught in that run: the start-up that never releases failed the startup row at every corner, the starved follower sink failed the iip3 row on the model, and the slip in the bank order failed LVS. The sink fault is caught at fast_cold alone, at -20.19 dBm against the -20 dBm limit, since the other corners keep IIP3 above the limit with a third of the sink current.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block: lna, bias, buffer, bank, detector, and isalna_core |
-| layout/ | the Magic script of the core, the EXTBlock step and the LU.b check |
+| layout/ | the Magic scripts, one a cell, with their drawing procedures and the core script, the EXTBlock step and the LU.b check |
 | board/ | lumped coils |
 | model/ | the Verilog-A model |
 | bench/ | benches: rf, stab, model, twotone (command benches in Python), dc, startup (decks), and block and datasheet benches |
@@ -82,18 +101,19 @@ The project needs `signoff`, the machine's sign-off command, with ngspice 45, Op
 | `make sim` | draws the core, trims and measures it at tt with `signoff sim` and prints the rows |
 | `make test` | runs the pytest tests |
 | `make check` | the test command of CI: the tests, the LU.b check on the drawn core, then `signoff run` on every configuration in signoff/ |
-| `make layout` | writes build/gds/isalna_core.gds |
+| `make layout` | writes build/gds/isalna_core.gds and the LEF view build/lef/isalna_core.lef |
 | `make model` | compiles model/isalna.va with OpenVAF into build/model/isalna.osdi |
 | `make plot` | runs the codes bench at tt and redraws doc/plots/codes_tt.png and doc/plots/layout.png |
 | `make record RUN=folder` | writes the trim record (doc/trim-run.md), the datasheet's rows table and the readings, response and two-tone plots from a whole sign-off run of isalna.toml |
-| `make crossings` | the four crossings (doc/crossings.md), outside CI |
+| `make cost RUN=folder` | prints the CPU minutes by bench of a whole sign-off run of isalna.toml and of isalna_core.toml beside it |
+| `make crossings` | the four crossings on the extracted core (doc/crossings.md), outside CI |
 | `make twotone-transistor` | coherent two-tone IIP3 on the extracted transistors at tt and slow_cold, outside CI |
 | `make currents` | branch currents at rest at the five corners, outside CI |
-| `make detector-sweep` | detector readings from 10 to 200 mV peak at slow_cold and fast_hot (doc/detector-sweep.md), outside CI |
+| `make detector-sweep` | detector readings from 10 to 200 mV peak, time constant, ripple and test-mode current at the five corners (doc/detector-sweep.md), outside CI |
 | `make lub-kit` | the kit's LU.b, as signoff runs it, on the two-shape case, outside CI |
 
 Every target that runs Python installs requirements.txt first where an import fails (numpy, scipy, scikit-rf, pytest, matplotlib). `.ci/run` installs them too and runs `make check`.
 
 ## Open items
 
-signoff/pending holds the 'tool:' row for LU.b.
+signoff/pending holds the 'tool:' row for LU.b, and the second band (bank_l2, its band pin and its L2 rows), which the specification names as later work and which is not built yet.

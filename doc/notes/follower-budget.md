@@ -7,3 +7,5 @@ M4 mirrors one replica finger 1:40. On the extracted core each M4 finger carries
 
 ## Fix
 M4 went to 38 fingers (95 um), in the schematic and the layout, so the sink mirrors 1:38. The same run gives 2.45 mA at tt, with DRC and LVS still clean (`signoff run signoff/isalna_core.toml`).
+
+When M4 was redrawn in four wide fingers it no longer mirrored its replica by width, and it went to 72 um for 2.40 mA at tt (doc/notes/mirror-finger-width.md).

@@ -7,3 +7,5 @@ The filter resistor has the output resistance of the mirror and the offset sink 
 
 ## Fix
 `isalna.trim.FILTER_TAU_SECONDS` is the slowest corner's 20 ns, so the dwell is 120 ns a code. The readings of every code were taken the same way before, so the chosen code did not change, but the reading a voltmeter sees is now the settled one.
+
+The detector was later made faster and the dwell is now 40 ns a code (doc/notes/detector-settling.md).

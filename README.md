@@ -73,7 +73,7 @@ CPU minutes by bench in that run, from `make cost` (doc/cpu_table.py). Command b
 | isalna_core | dc | 1 | 0.1 |
 | all | simulation | | 49.2 |
 
-The rest, about 1 CPU minute, is the installs, the tests, Magic, DRC, LVS and extraction. The rf bench is still half of the cost, each run being the eight trim transients of 40 ns at a 10 ps step, the CW-gain transient, the AC runs and the noise. The model bench no longer dominates (1.8 minutes a run, against 8 to 11 before), and stab takes 11 to 16 s a run at every corner, slow_cold included.
+The rest, about 1 CPU minute, is the installs, the tests, Magic, DRC, LVS and extraction. The rf bench is still half of the cost, each run being the eight trim transients of 40 ns at a 10 ps step, the CW-gain transient, the AC runs and the noise. The model bench no longer dominates (1.8 minutes a run, against 8 to 11 before), and stab takes 11 to 16 s a run at every corner. The 8.3 minutes that stab took at slow_cold on the earlier drawing were not traced to a cause before the redraw, and they do not recur on this one, slow_cold included.
 
 All three planted faults were caught in that run: the start-up that never releases failed the startup row at every corner, the starved follower sink failed the iip3 row on the model, and the slip in the bank order failed LVS. The sink fault is caught at fast_cold alone, at -20.19 dBm against the -20 dBm limit, since the other corners keep IIP3 above the limit with a third of the sink current.
 

@@ -56,7 +56,7 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the detector settles in 40 ns a code, so the trim's eight transients are a third of their earlier length.
 
 - One rf run at tt on the extracted core took 2 min 8 s on an otherwise idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, commit a66ff1e), against 9.5 minutes before the redraw. The plan's budget is 3 minutes.
-- The whole CI run (`.ci/run` on a clean clone of commit a66ff1e, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs) took 7 min 59 s on 8 cores and 50.3 CPU minutes (user 49.5 and system 0.8, as `times` prints at the end of .ci/run), against the plan's 90 CPU minutes for one band. On a 2-core machine that is about 25 minutes.
+- The whole CI run (`.ci/run` on a clean clone of commit a66ff1e, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs) took 7 min 59 s on 8 cores and 50.3 CPU minutes (user 49.5 and system 0.8, as `times` prints at the end of .ci/run), against the plan's 90 CPU minutes for one band. On a 2-core machine that is about 25 minutes. A second CI run, of commit 08d99e1, whose code is that of a66ff1e and whose figures were the same to the last digit, took 9 min 4 s and 58.4 CPU minutes, the rf runs 30.6 of them: the same work cost 16% more CPU time in the second run on this machine, which the budget still holds.
 
 CPU minutes by bench in that run, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
 

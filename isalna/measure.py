@@ -250,25 +250,25 @@ def mu(network):
     return (1 - np.abs(s11) ** 2) / denominator
 
 
+def _least_mu(network, values, keep, empty):
+    if keep.size == 0:
+        raise ValueError(empty)
+    index = int(keep[np.argmin(values[keep])])
+    return float(values[index]), float(network.f[index])
+
+
 def mu_min(network, above=0.0):
     """Least mu and its frequency, over the points at or above the given frequency."""
     values = mu(network)
-    keep = np.flatnonzero(network.f >= above)
-    if keep.size == 0:
-        raise ValueError(f"no point at or above {above:.6g} Hz")
-    index = int(keep[np.argmin(values[keep])])
-    return float(values[index]), float(network.f[index])
+    return _least_mu(network, values, np.flatnonzero(network.f >= above), f"no point at or above {above:.6g} Hz")
 
 
 def mu_where_gain(network, s21_floor_db):
     """Least mu and its frequency over the points where |S21| is above the floor in dB."""
     s21_floor_db = _scalar("s21_floor_db", s21_floor_db)
     values = mu(network)
-    keep = np.flatnonzero(20 * np.log10(np.abs(network.s[:, 1, 0])) > s21_floor_db)
-    if keep.size == 0:
-        raise ValueError(f"S21 is nowhere above {s21_floor_db} dB")
-    index = int(keep[np.argmin(values[keep])])
-    return float(values[index]), float(network.f[index])
+    gain_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
+    return _least_mu(network, values, np.flatnonzero(gain_db > s21_floor_db), f"S21 is nowhere above {s21_floor_db} dB")
 
 
 # TRANSIENT

@@ -47,9 +47,9 @@ The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: l
 | bank | 36.7 x 200 um | Seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them |
 | output | 76 x 200 um | M3 in 12 fingers of 10 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3. The buffer and the detector each sit in a tie ring |
 
-signoff/isalna_core.toml reports zero errors in the kit's DRC deck, an LVS match, the LEF view passed and an area of 38,540 um² (192.7 um by 200 um), against the plan's 0.055 mm² for this step and 0.06 mm² with the second bank. The extracted core holds 119 MOS fingers (75 NMOS and 44 PMOS, 8 dummies among them), against 293 in the earlier drawing and the plan's 150. The bank cell is one column, so the second bank can stand beside it.
+In the CI run of a66ff1e, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match, the LEF view passed and an area of 38,540 um² (192.7 um by 200 um), against the plan's 0.055 mm² for this step and 0.06 mm² with the second bank. The extracted core holds 119 MOS fingers (75 NMOS and 44 PMOS, 8 dummies among them, counted in `signoff extract`'s netlist of the same drawing), against 293 in the earlier drawing and the plan's 150. The bank cell is one column, so the second bank can stand beside it.
 
-The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 16.2 um. The pending list keeps this as a 'tool:' row.
+The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 16.2 um (`make check` in the same CI run). The pending list keeps this as a 'tool:' row.
 
 ## Run cost
 

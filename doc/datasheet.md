@@ -139,7 +139,7 @@ The budget is 2 mA in the cascode, 2.5 mA in the buffer and 0.5 mA elsewhere, an
 
 ## Area
 
-signoff/isalna_core.toml reports 38,540 um² (192.7 um by 200 um) for the drawn core, with zero DRC errors in the kit's deck, an LVS match and the LEF view passed (same CI run). The extracted core holds 119 MOS fingers (75 NMOS, 44 PMOS, 8 dummies among them), 28 of them the RF fingers of M1, M2 and M3, and 37 MIM capacitors.
+signoff/isalna_core.toml reports 38,540 um² (192.7 um by 200 um) for the drawn core, with zero DRC errors in the kit's deck, an LVS match and the LEF view passed (same CI run). The extracted core holds 119 MOS fingers (75 NMOS, 44 PMOS, 8 dummies among them), 28 of them the RF fingers of M1, M2 and M3, and 37 MIM capacitors, counted in `signoff extract`'s netlist of the same drawing.
 
 ![Layout of isalna_core](plots/layout.png)
 

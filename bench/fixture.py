@@ -3,12 +3,30 @@
 import os
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 1.57542e9
+F2 = 1.2276e9
 Z0 = 50.0
 CODES = range(8)
+
+
+@dataclass(frozen=True)
+class Band:
+    name: str
+    pin: int                    # level on the band pin
+    f0: float
+    edges: tuple                # rows' band for S11 and S22
+    gate_coil: str              # the application circuit's Lg
+    sweep: str                  # AC sweep around the band for the peak and the plots
+
+
+BANDS = {
+    "l1": Band("l1", 0, F0, (1.565e9, 1.586e9), "coil_lg", "lin 801 1.2g 2.0g"),
+    "l2": Band("l2", 1, F2, (1.2174e9, 1.2378e9), "coil_lg_l2", "lin 801 0.9g 1.6g"),
+}
 
 
 HOST_PINS = """* HOST PINS THROUGH 1 KOHM
@@ -18,6 +36,8 @@ vtrim1 trim1_host 0 {vdd*bit1}
 rtrim1 trim1_host trim1 1k
 vtrim2 trim2_host 0 {vdd*bit2}
 rtrim2 trim2_host trim2 1k
+vband band_host 0 {vdd*band}
+rband band_host band 1k
 vtest test_host 0 {vdd*test}
 rtest test_host test_en 1k
 
@@ -58,8 +78,19 @@ def corner_temperature(header):
     sys.exit(f"{header} sets no .temp")
 
 
-def deck(title, code=3, test=0, amplitude=0.0, tones=(F0,)):
+def band_argument(argv=None):
+    """The band named on a bench's command line, L1 when none is named."""
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        return BANDS["l1"]
+    if len(argv) != 2 or argv[0] != "--band" or argv[1] not in BANDS:
+        sys.exit(f"usage: --band {'|'.join(BANDS)}, got {' '.join(argv)}")
+    return BANDS[argv[1]]
+
+
+def deck(title, code=3, test=0, amplitude=0.0, tones=None, band=BANDS["l1"]):
     header, netlist = signoff_files()
+    tones = (band.f0,) if tones is None else tones
     # ngspice takes a resistor's own temp= as an offset from tnom, so the 290 K source is set by dtemp.
     source_dtemp = 16.85 - corner_temperature(header)
     nodes = [f"e1_tones"] + [f"e1_tone{index}" for index in range(1, len(tones))] + ["0"]
@@ -70,7 +101,7 @@ def deck(title, code=3, test=0, amplitude=0.0, tones=(F0,)):
 .include "{netlist}"
 .include "{ROOT}/board/coils.spice"
 
-.param code={code} test={test} amplitude={amplitude}
+.param code={code} test={test} band={band.pin} amplitude={amplitude}
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
 
 * SUPPLY
@@ -80,18 +111,18 @@ vdd vdd 0 {{vdd}}
 v1 e1 e1_tones dc 0 ac 1
 {tone_sources}
 r1 e1 p1 {Z0} dtemp={source_dtemp:.6g}
-xlg p1 rf_in coil_lg
+xlg p1 rf_in {band.gate_coil}
 
 * PORT 2, NOISELESS LOAD
 v2 e2 0 dc 0 ac 0
 r2 p2 e2 {Z0} noisy=0
 
 * BOARD COILS
-xls ls 0 coil_ls
-xld vdd tank coil_ld
+xls ls 0 coil_ls f={band.f0:.8g}
+xld vdd tank coil_ld f={band.f0:.8g}
 
 {HOST_PINS}
-xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 test_en test_out isalna_core
+xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 band test_en test_out isalna_core
 .end
 """
 
@@ -122,7 +153,7 @@ def sparameters(session, sweep):
     return measure.two_port(freq, *ports[1], *ports[2], z0=Z0)
 
 
-def s21_by_code(session):
+def s21_by_code(session, f0=F0):
     """S21 at f0 in dB for every code, test mode off, and the best code (the first on a tie)."""
     from isalna import measure
 
@@ -130,6 +161,6 @@ def s21_by_code(session):
     for code in CODES:
         set_state(session, code)
         drive(session, 1)
-        session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+        session.run(f"ac lin 1 {f0:.8g} {f0:.8g}")
         gains.append(float(measure.db(2 * session.vector("v(p2)")[0])))
     return measure.best_index(gains), gains

@@ -1,4 +1,4 @@
-"""Fit of the behavioural model to the extracted core at one corner, and the model's own runs."""
+"""Fit of the behavioural model to the core at one corner in both bands, and the model's own runs."""
 
 import math
 
@@ -8,12 +8,14 @@ from bench import fixture
 from isalna import fit, measure, trim
 from isalna.spice import Session
 
+L1 = fixture.BANDS["l1"]
+L2 = fixture.BANDS["l2"]
 F0 = fixture.F0
 Z0 = fixture.Z0
 OSDI = fixture.ROOT / "build" / "model" / "isalna.osdi"
 
-GATE_SWEEP = "lin 8 1.40g 1.75g"
-HARMONICS = "lin 3 1.57542g 4.72626g"     # f0, 2 f0 and 3 f0
+# One gate network serves both bands, so it is fitted across both.
+GATE_SWEEP = "lin 14 1.10g 1.75g"
 # The follower's 2.45 mA leaves 120 mV peak into 50 ohm, about -27 dBm at the input, so the levels stay below.
 TONE_DBM = (-38.0, -34.0, -30.0)
 HOLD_FACTOR = 5.0                         # the model's g2 and g3 terms stop growing at 5 times the top level's swing
@@ -35,7 +37,11 @@ MODEL_TAP = "ndut#fo"
 
 
 # DECKS
-def _tone_sources(tones=None):
+def _harmonics(band):
+    return f"lin 3 {band.f0:.8g} {3 * band.f0:.8g}"
+
+
+def _tone_sources(f0, tones=None):
     if tones:
         nodes = ["e1_tones"] + [f"e1_tone{index}" for index in range(1, len(tones))] + ["0"]
         lines = [f"v1_tone{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {{amplitude}} {frequency:.8g})"
@@ -43,25 +49,26 @@ def _tone_sources(tones=None):
         return "\n".join(lines), ""
     steps = len(DETECTOR_TAPS_MV) - 1
     nodes = ["e1_tones"] + [f"e1_step{index}" for index in range(1, steps + 1)] + ["0"]
-    lines = [f"v1_tone {nodes[0]} {nodes[1]} dc 0 sin(0 {{amplitude}} {F0:.8g})"]
+    lines = [f"v1_tone {nodes[0]} {nodes[1]} dc 0 sin(0 {{amplitude}} {f0:.8g})"]
     for index in range(1, steps + 1):
-        delay = index * DETECTOR_DWELL_PERIODS / F0
-        lines.append(f"v1_step{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {{step{index}}} {F0:.8g} {delay:.10g})")
+        delay = index * DETECTOR_DWELL_PERIODS / f0
+        lines.append(f"v1_step{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {{step{index}}} {f0:.8g} {delay:.10g})")
     return "\n".join(lines), " ".join(f"step{index}=0" for index in range(1, steps + 1))
 
 
-def deck(title, dut, code=3, test=0, include_netlist=True, quiet_noise=False, tones=None):
-    """The fixture with an ammeter at each RF pin, current injection at rf_in, tank and rf_out, and a
-    switchable hold of the tank at AC ground. dut is the instance line on the pins
-    vdd vss rf_in ls tank rf_out(p2) trim0 trim1 trim2 test_en test_out.
+def deck(title, dut, band=L1, code=3, test=0, include_netlist=True, quiet_noise=False, tones=None):
+    """The fixture of one band with an ammeter at each RF pin, current injection at rf_in, tank and
+    rf_out, and a switchable hold of the tank at AC ground. dut is the instance line on the pins
+    vdd vss rf_in ls tank rf_out(p2) trim0 trim1 trim2 band test_en test_out.
 
     With quiet_noise the source is a noiseless impedance driven by vns, and the coils are silent,
     so a noise analysis sees the core alone.
     """
     header, netlist = fixture.signoff_files()
     source_dtemp = 16.85 - fixture.corner_temperature(header)
-    tones, steps = _tone_sources(tones)
+    tones, steps = _tone_sources(band.f0, tones)
     coil_noise = " noisy=0" if quiet_noise else ""
+    coil_band = f" f={band.f0:.8g}"
     if quiet_noise:
         source = """vns e_ns 0 dc 0 ac 1
 rzs e_ns zs_a 1e-3 noisy=0
@@ -73,14 +80,14 @@ rdc rf_node 0 1e9 noisy=0"""
         source = f"""v1 e1 e1_tones dc 0 ac 1
 {tones}
 r1 e1 p1 {Z0} dtemp={source_dtemp:.6g}
-xlg p1 rf_node coil_lg"""
+xlg p1 rf_node {band.gate_coil}"""
     netlist_line = f'.include "{netlist}"' if include_netlist else ""
     return f"""* {title}
 .include "{header}"
 {netlist_line}
 .include "{fixture.ROOT}/board/coils.spice"
 
-.param code={code} test={test} amplitude=0 {steps}
+.param code={code} test={test} band={band.pin} amplitude=0 {steps}
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
 
 * SUPPLY
@@ -99,8 +106,8 @@ v2 e2 0 dc 0 ac 0
 
 * BOARD COILS
 vam_ls ls ls_node dc 0
-xls ls_node 0 coil_ls{coil_noise}
-xld vdd tank_node coil_ld{coil_noise}
+xls ls_node 0 coil_ls{coil_band}{coil_noise}
+xld vdd tank_node coil_ld{coil_band}{coil_noise}
 vam_t tank_node tank dc 0
 itank 0 tank_node dc 0 ac 0
 
@@ -115,22 +122,26 @@ chold tank_hold vdd 1
 """
 
 
-CORE = "xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 test_en test_out isalna_core"
+CORE = "xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 band test_en test_out isalna_core"
 
 
 def core_session(folder, name):
-    """A session with the model loaded and the fit deck of the extracted core sourced."""
+    """A session with the model loaded and the fit deck of the core sourced, band L1."""
     session = Session()
     load_model(session)
-    path = folder / f"{name}.sp"
-    path.write_text(deck("isalna model fit on the extracted core", CORE))
-    session.source(path)
+    source_core(session, folder, name, L1)
     return session
+
+
+def source_core(session, folder, name, band):
+    path = folder / f"{name}.sp"
+    path.write_text(deck(f"isalna model fit on the core, band {band.name}", CORE, band=band))
+    session.source(path)
 
 
 def model_card(params):
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return f".model isalna_model isalna {values}\nndut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 test_en test_out isalna_model"
+    return f".model isalna_model isalna {values}\nndut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 band test_en test_out isalna_model"
 
 
 def load_model(session):
@@ -160,29 +171,25 @@ def _inject(session, port=None):
         session.cmd(f"alter {source} acmag={int(source == port)}")
 
 
-def best_code(session, test=0):
-    """S21 at f0 for every code from AC and the best code, on the deck loaded in session."""
+def best_code(session, band=L1, test=0):
+    """S21 at the band's f0 for every code from AC and the best code, on the deck loaded in session."""
     gains = []
     for code in fixture.CODES:
         fixture.set_state(session, code, test)
         _hold(session, False)
         _inject(session, "v1")
-        session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+        session.run(f"ac lin 1 {band.f0:.8g} {band.f0:.8g}")
         gains.append(float(measure.db(2 * session.vector("v(p2)")[0])))
     return measure.best_index(gains), gains
 
 
-def noise_figure(session):
+def noise_figure(session, f0=F0):
     _hold(session, False)
     _inject(session, "v1")
     session.cmd("save all")
-    session.run(f"noise v(p2) v1 lin 3 {F0 - 1e6:.8g} {F0 + 1e6:.8g}")
+    session.run(f"noise v(p2) v1 lin 3 {f0 - 1e6:.8g} {f0 + 1e6:.8g}")
     density = session.vector("inoise_spectrum").real ** 2
-    return float(measure.noise_figure_db(measure.value_at(session.vector("frequency").real, density, F0), rs=Z0))
-
-
-def _phasors(time, values, harmonic):
-    return measure.tone(time, values, harmonic * F0, periods=harmonic * TONE_PERIODS)
+    return float(measure.noise_figure_db(measure.value_at(session.vector("frequency").real, density, f0), rs=Z0))
 
 
 # TRANSISTOR FIT
@@ -347,8 +354,8 @@ def detector_run(session, emfs, tap_vector):
     taps, readings = [], []
     for index in range(len(emfs)):
         end = (index + 1) * dwell
-        window = (time >= end - (trim.READING_PERIODS + 2) / F0) & (time <= end)
-        readings.append(measure.detector_reading(time[window], reading[window], F0, trim.READING_PERIODS)[0])
+        window = (time >= end - (trim.READING_PERIODS["l1"] + 2) / F0) & (time <= end)
+        readings.append(measure.detector_reading(time[window], reading[window], F0, trim.READING_PERIODS["l1"])[0])
         kept = (time >= end - 12 / F0) & (time <= end)
         taps.append(abs(measure.tone(time[kept], tap[kept], F0, periods=10)))
 

@@ -1,4 +1,4 @@
-"""stab bench: Edwards-Sinsky mu from 0.1 to 100 GHz over the eight codes, test mode off and on."""
+"""stab bench: Edwards-Sinsky mu from 0.1 to 100 GHz over the eight codes, test mode off and on, in both bands."""
 
 from bench import fixture
 from isalna import measure
@@ -13,26 +13,28 @@ GAIN_FLOOR_DB = -20.0
 
 
 def main():
-    path = fixture.work_folder() / "stab.sp"
-    path.write_text(fixture.deck("isalna stability bench"))
-    session = Session()
-    session.source(path)
-
     worst = []
     margin = []
-    for test in (0, 1):
-        for code in fixture.CODES:
-            fixture.set_state(session, code, test)
-            network = fixture.sparameters(session, SWEEP)
-            worst.append((*measure.mu_min(network), code, test))
-            margin.append((*measure.mu_where_gain(network, GAIN_FLOOR_DB), code, test))
+    # Each band on its own board, with its own Lg
+    for band in fixture.BANDS.values():
+        path = fixture.work_folder() / f"stab_{band.name}.sp"
+        path.write_text(fixture.deck(f"isalna stability bench, band {band.name}", band=band))
+        session = Session()
+        session.source(path)
+        for test in (0, 1):
+            for code in fixture.CODES:
+                fixture.set_state(session, code, test)
+                network = fixture.sparameters(session, SWEEP)
+                worst.append((*measure.mu_min(network), code, test, band.pin))
+                margin.append((*measure.mu_where_gain(network, GAIN_FLOOR_DB), code, test, band.pin))
 
     for name, rows in (("mu_min", worst), ("mu_margin", margin)):
-        value, where, code, test = min(rows)
+        value, where, code, test, band = min(rows)
         print(f"{name} = {value:.6g}")
         print(f"{name}_ghz = {where / 1e9:.6g}")
         print(f"{name}_code = {code}")
         print(f"{name}_test = {test}")
+        print(f"{name}_band = {band}")
 
     fixture.print_cpu_seconds()
 

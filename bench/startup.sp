@@ -13,9 +13,10 @@ xld supply tank coil_ld
 rtrim0 supply trim0 1k
 rtrim1 supply trim1 1k
 rtrim2 0 trim2 1k
+rband 0 band 1k
 rtest 0 test_en 1k
 rmeter test_out 0 10meg
-xdut supply 0 rf_in ls tank rf_out trim0 trim1 trim2 test_en test_out isalna_core
+xdut supply 0 rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out isalna_core
 .ends board
 
 * SUPPLY RAMPS FROM 0 V

@@ -4,7 +4,7 @@ import numbers
 # TESTER TIMING
 FILTER_TAU_SECONDS = 6e-9                       # detector output, slowest corner
 STEP_SECONDS = 5 * FILTER_TAU_SECONDS + 10e-9   # dwell on each code, reading included
-READING_PERIODS = 16                            # carrier periods averaged at the end of the dwell
+READING_PERIODS = {"l1": 16, "l2": 12}          # carrier periods averaged at the end of the dwell, about 10 ns
 
 # The detector passes the carrier itself to its output, so a reading over a part period would
 # carry a share of that ripple. The tester's aperture therefore spans whole carrier periods.

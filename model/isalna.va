@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out);
-    inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out;
-    electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, test_out;
-    electrical port, g, gi, fo, fo_dc, det, n1, n2, n3;
+module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out);
+    inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out;
+    electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out;
+    electrical port, g, gi, fo, fo_dc, det, n1, n2, n3, bank2;
 
     // GATE NETWORK
     parameter real cin = 2.4e-12 from (0:inf);     // input coupling
@@ -27,6 +27,12 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, t
     parameter real gtank = 1e-3 from [0:inf);
     parameter real dgtank = 0;
 
+    // SECOND BANK, IN WITH BAND HIGH
+    parameter real cband = 0 from [0:inf);         // code 0, in series with the band switch
+    parameter real dcband = 0;
+    parameter real rband = 1 from (0:inf);         // band switch and unit switches, code 0
+    parameter real drband = 0;
+
     // FOLLOWER
     parameter real gmf = 28e-3;
     parameter real g2f = 0;
@@ -39,10 +45,17 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, t
 
     // INPUT NOISE
     // n1 and n2 carry 1 V/sqrt(Hz) each, so the current terms are in A/V.
+    // One set for each band, each fitted at its own frequency.
     parameter real sv = 0 from [0:inf);            // series voltage PSD, V^2/Hz
     parameter real ire = 0;                        // shunt current in phase with the series voltage
-    parameter real iim = 0;                        // its quadrature part at 1.57542 GHz
+    parameter real iim = 0;                        // its quadrature part at fnoise
     parameter real iun = 0 from [0:inf);           // uncorrelated shunt current
+    parameter real fnoise = 1.57542e9 from (0:inf);
+    parameter real sv_l2 = 0 from [0:inf);         // band high
+    parameter real ire_l2 = 0;
+    parameter real iim_l2 = 0;                     // quadrature part at fnoise_l2
+    parameter real iun_l2 = 0 from [0:inf);
+    parameter real fnoise_l2 = 1.2276e9 from (0:inf);
 
     // DETECTOR
     parameter real vrest = 0.64;                   // test_out with no RF
@@ -51,35 +64,40 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, t
     parameter real tau = 15e-9 from (0:inf);
     parameter real tau_ac = 2e-9 from (0:inf);     // tap coupling, Cdet into its bias resistor
     parameter real rtest = 200 from (0:inf);       // test gate, kept low so tau alone sets the settling
-    parameter real ven = 0.5 from (0:1);           // logic threshold of test_en and trim0 to trim2, over vdd
+    parameter real ven = 0.5 from (0:1);           // logic threshold of test_en, band and trim0 to trim2, over vdd
 
     // SUPPLY
     parameter real idd = 2.9e-3;                   // vdd pin, test mode off
     parameter real iddtest = 0;                    // extra in test mode
 
-    real vgs, vgs_held, u, u_held, vtap, enable, code;
+    real vgs, vgs_held, u, u_held, vtap, enable, code, high, amplitude, inphase, quadrature, uncorrelated;
 
     // Every charge is written as ddt(C * V). With the constant outside, OpenVAF built an implicit
     // equation that lost the tank current in AC and the noise taken through n3.
     analog begin
-        // TRIM
+        // TRIM AND BAND
         // The pins draw no current, as the CMOS gates of the bank switches draw none.
         code = 1 / (1 + exp(-(V(trim0, vss) - ven * V(vdd, vss)) / 0.02))
             + 2 / (1 + exp(-(V(trim1, vss) - ven * V(vdd, vss)) / 0.02))
             + 4 / (1 + exp(-(V(trim2, vss) - ven * V(vdd, vss)) / 0.02));
+        high = 1 / (1 + exp(-(V(band, vss) - ven * V(vdd, vss)) / 0.02));
 
         // INPUT NOISE
         // Two unit noise nodes. The series voltage takes n1, and the shunt current takes n1 in phase,
-        // n1 in quadrature at 1.57542 GHz (n3, n1 through a 1 ohm differentiator at 1e-3) and n2 alone,
-        // which sets the correlation.
+        // n1 in quadrature (n3, n1 through a 1 ohm differentiator, 1e-3 j at 1 GHz) and n2 alone,
+        // which sets the correlation. The quadrature term is scaled to be exact at the band's fnoise.
+        amplitude = (1 - high) * sqrt(sv) + high * sqrt(sv_l2);
+        inphase = (1 - high) * ire + high * ire_l2;
+        quadrature = 1e12 * ((1 - high) * iim / fnoise + high * iim_l2 / fnoise_l2);
+        uncorrelated = (1 - high) * iun + high * iun_l2;
         I(n1) <+ V(n1);
         I(n1) <+ white_noise(1.0, "n1");
-        I(n1, n3) <+ ddt(1.0e-3 / 9.8986e9 * V(n1, n3));
+        I(n1, n3) <+ ddt(1.0e-3 / (2 * `M_PI * 1e9) * V(n1, n3));
         I(n3) <+ V(n3);
         I(n2) <+ V(n2);
         I(n2) <+ white_noise(1.0, "n2");
-        V(rf_in, port) <+ sqrt(sv) * V(n1);
-        I(port, vss) <+ ire * V(n1) + 1e3 * iim * V(n3) + iun * V(n2);
+        V(rf_in, port) <+ amplitude * V(n1);
+        I(port, vss) <+ inphase * V(n1) + quadrature * V(n3) + uncorrelated * V(n2);
 
         // GATE NETWORK
         I(port, g) <+ ddt(cin * V(port, g));
@@ -97,6 +115,12 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, test_en, t
 
         // TANK
         I(tank, vdd) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
+
+        // SECOND BANK
+        // Its capacitance returns through the band switch, which opens with band low. The small
+        // conductance keeps bank2 at a DC level when the switch is open.
+        I(tank, bank2) <+ ddt((cband + code * dcband) * V(tank, bank2));
+        I(bank2, vss) <+ (high / (rband + code * drband) + 1e-9) * V(bank2, vss);
 
         // FOLLOWER
         u = V(tank, vdd) - V(fo, vss);

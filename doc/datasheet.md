@@ -19,16 +19,20 @@ M1 and M2 form the PCSNIM cascode. The MIM across M1's gate and source (Cex) set
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| rf_in | input | RF input, from the source through Lg |
-| ls | inout | M1 source, to Ls and ground |
-| tank | inout | cascode drain, to Ld and vdd |
-| rf_out | output | 50 ohm output, DC-blocked on chip |
-| trim0, trim1, trim2 | input | bank code, trim0 the LSB, CMOS levels, static |
-| test_en | input | high powers the detector and connects it to test_out |
-| test_out | output | detector DC level in test mode, high impedance otherwise |
+| Pin | Direction | LEF use | Function |
+|---|---|---|---|
+| vdd | inout | power | supply, 1.08 to 1.32 V |
+| vss | inout | ground | ground |
+| rf_in | input | analog | RF input, from the source through the band's Lg |
+| ls | inout | analog | M1 source, to Ls and ground |
+| tank | inout | analog | cascode drain, to Ld and vdd |
+| rf_out | output | analog | 50 ohm output, DC-blocked on chip |
+| trim0 | input | signal | bank code LSB, CMOS level, static |
+| trim1 | input | signal | bank code, CMOS level, static |
+| trim2 | input | signal | bank code MSB, CMOS level, static |
+| band | input | signal | low for L1 (1.57542 GHz), high for L2 (1.22760 GHz), CMOS level, static |
+| test_en | input | signal | high powers the detector and connects it to test_out |
+| test_out | output | analog | detector DC level in test mode, high impedance otherwise |
 
 A higher code adds capacitance and lowers the tank frequency by about 2.5% a step. Code 3 is centred at tt.
 

@@ -49,7 +49,8 @@ lub-kit:
 sim: setup layout model
 	signoff sim signoff/isalna.toml rf stab dc startup --corner tt --samples 0
 
-test: setup
+# The LEF test reads the drawn core, so the layout comes first.
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 check: test lub signoff

@@ -60,8 +60,9 @@ signoff: setup layout model
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 plot: setup layout
-	signoff sim signoff/isalna.toml codes --corner tt --out build/plot
+	signoff sim signoff/isalna.toml codes codes_l2 --corner tt -j 2 --out build/plot
 	$(PYTHON) doc/plots/codes.py build/plot/spec/codes/tt doc/plots/codes_tt.png
+	$(PYTHON) doc/plots/codes.py build/plot/spec/codes_l2/tt doc/plots/codes_l2_tt.png --band l2
 	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/isalna_core.gds doc/plots/layout.png
 
 # The trim record, the datasheet's rows table and the plots of the rf and twotone benches are taken
@@ -75,8 +76,11 @@ record: setup
 	mv build/trim-run.md doc/trim-run.md
 	$(PYTHON) doc/rows_table.py $(RUN) doc/datasheet.md
 	$(PYTHON) doc/plots/readings.py $(RUN) doc/plots/readings.png
+	$(PYTHON) doc/plots/readings.py $(RUN) doc/plots/readings_l2.png --band l2
 	$(PYTHON) doc/plots/response.py $(RUN)/spec/rf/tt doc/plots/response_tt.png
+	$(PYTHON) doc/plots/response.py $(RUN)/spec/rf_l2/tt doc/plots/response_l2_tt.png --band l2
 	$(PYTHON) doc/plots/twotone.py $(RUN)/spec/twotone/tt doc/plots/twotone_tt.png
+	$(PYTHON) doc/plots/twotone.py $(RUN)/spec/twotone/tt doc/plots/twotone_l2_tt.png --band l2
 
 # CPU minutes by bench, from the same run and the core's own run beside it
 CORE_RUN ?= $(dir $(RUN))isalna_core

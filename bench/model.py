@@ -1,5 +1,5 @@
-"""model bench: fit the model on the extracted core at this corner, then S21, NF and detector readings
-of the model against the transistors on the best-S21 code."""
+"""model bench: fit the model on the core at this corner in both bands, then S21, NF and detector
+readings of the model against the transistors on each band's best-S21 code."""
 
 import numpy as np
 
@@ -9,21 +9,35 @@ from isalna import fit
 COMPARED_MV = (25.0, 63.0, 140.0)
 MATCH_PASSES = 12
 MATCH_TOLERANCE = 0.005
+L1, L2 = model_fit.L1, model_fit.L2
 
 
 def main():
     folder = fixture.work_folder()
     session = model_fit.core_session(folder, "model_core")
 
-    # TRANSISTORS
-    code, gains = model_fit.best_code(session)
+    # TRANSISTORS, BAND L1
+    code, gains = model_fit.best_code(session, L1)
     fixture.set_state(session, code, test=0)
-    nf = model_fit.noise_figure(session)
+    nf = model_fit.noise_figure(session, L1.f0)
     params, log = model_fit.fit_core(session, code, folder)
+
+    # TRANSISTORS, BAND L2
+    model_fit.source_core(session, folder, "model_core_l2", L2)
+    code_l2, gains_l2 = model_fit.best_code(session, L2)
+    fixture.set_state(session, code_l2, test=0)
+    nf_l2 = model_fit.noise_figure(session, L2.f0)
+    params, log = model_fit.fit_l2(session, code_l2, folder, params, log)
     card = model_fit.model_card(params)
     (folder / "isalna_model.txt").write_text(card + "\n")
 
-    # MODEL
+    # MODEL, BAND L2
+    model_fit.load_model_deck(session, params, code_l2, folder, name="model_l2", band=L2)
+    model_s21_l2 = model_fit.s21_db(session, code_l2, L2.f0)
+    fixture.set_state(session, code_l2, test=0)
+    model_nf_l2 = model_fit.noise_figure(session, L2.f0)
+
+    # MODEL, BAND L1
     model_fit.load_model_deck(session, params, code, folder)
     model_s21 = model_fit.s21_db(session, code)
     fixture.set_state(session, code, test=0)
@@ -52,6 +66,10 @@ def main():
         "tau_ns": 1e9 * params["tau"], "model_tau_ns": 1e9 * model_tau,
         "gate_fit_residual": log["gate_fit_residual"], "tank_departure_pct": log["tank_departure_pct"],
         "hd3_dbc": log["hd3_dbc"],
+        "best_code_l2": code_l2, "s21_l2_db": gains_l2[code_l2], "model_s21_l2_db": model_s21_l2,
+        "s21_error_l2_db": abs(model_s21_l2 - gains_l2[code_l2]), "s21_signed_l2_db": model_s21_l2 - gains_l2[code_l2],
+        "nf_l2_db": nf_l2, "model_nf_l2_db": model_nf_l2, "nf_error_l2_db": abs(model_nf_l2 - nf_l2),
+        "bank_l2_departure_pct": log["bank_l2_departure_pct"],
     }
     for level, index in zip(COMPARED_MV, compared):
         tag = f"{level:.0f}"
@@ -60,6 +78,13 @@ def main():
         figures[f"rise{tag}_mv"] = 1e3 * rise[index]
         figures[f"model_rise{tag}_mv"] = 1e3 * model_rise[index]
     figures |= {f"s21_code{index}_db": value for index, value in enumerate(gains)}
+    figures |= {f"s21_l2_code{index}_db": value for index, value in enumerate(gains_l2)}
+
+    # TANK LOSS AT F2, BAND HIGH
+    # The core's conductance at the tank pin for each code, the model's beside it, and the board's Ld.
+    figures |= {f"gtank_l2_code{index}_ms": 1e3 * value for index, value in enumerate(log["gtank_l2"])}
+    figures |= {f"model_gtank_l2_code{index}_ms": 1e3 * value for index, value in enumerate(log["model_gtank_l2"])}
+    figures["gld_l2_ms"] = 1e3 * log["gld_l2"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in params.items():

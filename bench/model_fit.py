@@ -1,6 +1,9 @@
 """Fit of the behavioural model to the core at one corner in both bands, and the model's own runs."""
 
+import functools
 import math
+import re
+import sys
 
 import numpy as np
 
@@ -30,10 +33,21 @@ DETECTOR_DWELL_PERIODS = 63               # 40 ns, the tester's dwell
 # Noiseless source impedances for the input noise, from near a short to 150 ohm and both reactances.
 NOISE_SOURCES = ((1e-3, 0.0), (50.0, 0.0), (150.0, 0.0), (50.0, -50.0), (20.0, 40.0))
 
-# Extracted net names inside the core
-GATE_NET = "xdut.xlna_g"
+# Net names inside the core
 FOLLOWER_NET = "xdut.fo"
 MODEL_TAP = "ndut#fo"
+
+
+@functools.cache
+def gate_vector():
+    """The M1 gate's voltage vector. The extracted netlist is flat, the schematic keeps the lna instance."""
+    _, netlist = fixture.signoff_files()
+    text = netlist.read_text().lower()
+    if re.search(r"^\.subckt\s+lna\b", text, re.MULTILINE):
+        return "v(xdut.xlna.g)"
+    if re.search(r"\bxlna_g\b", text):
+        return "v(xdut.xlna_g)"
+    sys.exit(f"{netlist} holds no M1 gate net, neither xlna.g nor xlna_g")
 
 
 # DECKS
@@ -193,8 +207,120 @@ def noise_figure(session, f0=F0):
 
 
 # TRANSISTOR FIT
+def linear_parts(session, band, code):
+    """AC runs on the core deck of one band at its first three harmonics: the transfer from the
+    gate into the tank pin and the follower's rf_out drive with the tank held, then a current
+    injected at the tank pin for every code. The board's Ld is read from the same injection.
+    """
+    harmonics = _harmonics(band)
+    fixture.set_state(session, code, test=0)
+
+    # GATE TO TANK, TANK HELD
+    _hold(session, True)
+    _inject(session, "iin")
+    freq, gate = _ac(session, harmonics, (gate_vector(), "v(ls)", "i(vam_t)"))
+    transfer = gate["i(vam_t)"] / (gate[gate_vector()] - gate["v(ls)"])
+
+    # FOLLOWER, TANK HELD
+    _inject(session, "iout")
+    _, held = _ac(session, harmonics, (f"v({FOLLOWER_NET})", "v(p2)", "i(vam_out)"))
+
+    # TANK, INJECTED AT THE TANK PIN
+    # The injection is 1 A, so what the core does not take flows into Ld.
+    y_core, y_coil, driven = [], [], None
+    for each in fixture.CODES:
+        fixture.set_state(session, each, test=0)
+        _hold(session, False)
+        _inject(session, "itank")
+        _, values = _ac(session, harmonics, ("v(tank)", f"v({FOLLOWER_NET})", "i(vam_out)", "i(vam_t)"))
+        y_core.append(values["i(vam_t)"] / values["v(tank)"])
+        y_coil.append((1 - values["i(vam_t)"]) / values["v(tank)"])
+        if each == code:
+            driven = values
+    follower = fit.follower(freq, held[f"v({FOLLOWER_NET})"], -held["i(vam_out)"], held["v(p2)"],
+                            driven["v(tank)"], driven[f"v({FOLLOWER_NET})"], driven["i(vam_out)"])
+    gain_fo = driven[f"v({FOLLOWER_NET})"] / driven["v(tank)"]
+    return {"freq": freq, "transfer": transfer, "follower": follower, "gain_fo": gain_fo,
+            "y_core": np.array(y_core), "y_coil": np.array(y_coil)}
+
+
+def gate_network(session):
+    """Cin, Rb, Cp, Rg, Ct and gm over both bands, from 1 A into rf_in with the tank held."""
+    _hold(session, True)
+    _inject(session, "iin")
+    names = ("v(rf_in)", gate_vector(), "v(ls)", "i(vam_t)", "i(vam_ls)", "i(vam_in)")
+    freq, gate = _ac(session, GATE_SWEEP, names)
+    z_ls = gate["v(ls)"] / gate["i(vam_ls)"]
+    per_amp = {name: values / gate["i(vam_in)"] for name, values in gate.items()}
+    return fit.gate(freq, per_amp["v(rf_in)"], per_amp[gate_vector()], per_amp["v(ls)"], per_amp["i(vam_t)"], z_ls)
+
+
+def tone_drives(session, band, code, parts, params):
+    """Harmonic phasors of the M1 and follower drives and of their nonlinear currents from single
+    tones at the levels of TONE_DBM, on the core deck of the band, with HD3 at rf_out at the middle level.
+    """
+    f0 = band.f0
+    fixture.set_state(session, code, test=0)
+    saved = (gate_vector(), "v(ls)", "v(tank)", f"v({FOLLOWER_NET})", "v(p2)", "i(vam_t)", "i(vam_out)")
+    session.cmd("save " + " ".join(saved))
+    stop = TONE_SETTLE + TONE_PERIODS / f0
+    drive = {"m1": ([], [], [], [], []), "follower": ([], [], [], [], [])}
+    divider = 1 / (1 + 1j * 2 * math.pi * parts["freq"] * params["rg"] * params["ct"])
+    follower = parts["follower"]
+    hd3 = None
+    for level in TONE_DBM:
+        session.cmd(f"alterparam amplitude={measure.available_emf_amplitude(level, Z0):.9g}")
+        session.cmd("reset")
+        _hold(session, False)
+        _inject(session, None)
+        session.run(f"tran 5p {stop:.6g} 0 10p")
+        time = session.vector("time")
+        wave = {name: np.array([measure.tone(time, session.vector(name), k * f0, periods=k * TONE_PERIODS)
+                                for k in (1, 2, 3)]) for name in saved}
+
+        v_gs = wave[gate_vector()] - wave["v(ls)"]
+        current = wave["i(vam_t)"] - wave["v(tank)"] * parts["y_core"][code]
+        nonlinear = current - parts["transfer"] * v_gs
+        v_gi = v_gs * divider
+        for store, value in zip(drive["m1"], (v_gi[0], v_gi[1], v_gi[2], nonlinear[1], nonlinear[2])):
+            store.append(value)
+
+        u = wave["v(tank)"] - wave[f"v({FOLLOWER_NET})"]
+        device = wave[f"v({FOLLOWER_NET})"] * follower["y_shunt"] + wave["i(vam_out)"]
+        nonlinear = device - follower["gm"] * u
+        for store, value in zip(drive["follower"], (u[0], u[1], u[2], nonlinear[1], nonlinear[2])):
+            store.append(value)
+        if level == TONE_DBM[1]:
+            hd3 = float(measure.db(abs(wave["v(p2)"][2] / wave["v(p2)"][0])))
+    session.cmd("alterparam amplitude=0")
+    session.cmd("reset")
+    session.cmd("save all")
+    return drive, hd3
+
+
+def noise_fit(session, folder, band, code):
+    """Equivalent input noise of the core alone at the band's f0, from behind each of NOISE_SOURCES."""
+    path = folder / f"model_noise_{band.name}.sp"
+    path.write_text(deck(f"isalna input noise, band {band.name}", CORE, band=band, code=code, quiet_noise=True))
+    session.source(path)
+    omega0 = 2 * math.pi * band.f0
+    densities, impedances = [], []
+    for resistance, reactance in NOISE_SOURCES:
+        capacitance = 1 / (omega0 * -reactance) if reactance < 0 else 1.0
+        inductance = reactance / omega0 if reactance > 0 else 1e-15
+        _set(session, rzs=resistance, czs=capacitance, lzs=inductance)
+        session.cmd("save all")
+        session.run(f"noise v(p2) vns lin 3 {band.f0 - 1e6:.8g} {band.f0 + 1e6:.8g}")
+        density = session.vector("inoise_spectrum").real ** 2
+        densities.append(measure.value_at(session.vector("frequency").real, density, band.f0))
+        impedances.append(complex(resistance, reactance))
+    sources = fit.noise_sources(impedances, densities)
+    return fit.noise_parameters(sources["se"], sources["si"], sources["c"]), sources
+
+
 def fit_core(session, code, folder, detector=True, noise=True):
-    """Fit every model parameter on the core deck loaded in session, at the given code.
+    """Fit every band L1 parameter on the band L1 core deck loaded in session, at the given code.
+    One set of nonlinear terms, fitted at f0, serves both bands.
 
     Returns the parameters for the model card and a dict of quantities for the log.
     """
@@ -209,82 +335,26 @@ def fit_core(session, code, folder, detector=True, noise=True):
     params["idd"] = -float(session.vector("i(vdd)")[0]) - params["id0"]
 
     # GATE NETWORK, TANK HELD
-    _hold(session, True)
-    _inject(session, "iin")
-    names = ("v(rf_in)", f"v({GATE_NET})", "v(ls)", "i(vam_t)", "i(vam_ls)", "i(vam_in)")
-    freq, gate = _ac(session, GATE_SWEEP, names)
-    z_ls = gate["v(ls)"] / gate["i(vam_ls)"]
-    per_amp = {name: values / gate["i(vam_in)"] for name, values in gate.items()}
-    input_fit = fit.gate(freq, per_amp["v(rf_in)"], per_amp[f"v({GATE_NET})"], per_amp["v(ls)"], per_amp["i(vam_t)"], z_ls)
+    input_fit = gate_network(session)
     log["gate_fit_residual"] = input_fit.pop("residual")
     params |= input_fit
-    harmonic_freq, gate_k = _ac(session, HARMONICS, names)
-    transfer = gate_k["i(vam_t)"] / (gate_k[f"v({GATE_NET})"] - gate_k["v(ls)"])
 
-    # FOLLOWER, TANK HELD
-    _inject(session, "iout")
-    _, held = _ac(session, HARMONICS, (f"v({FOLLOWER_NET})", "v(p2)", "i(vam_out)"))
-
-    # TANK, INJECTED AT THE TANK PIN
-    y_core, driven = [], None
-    for each in fixture.CODES:
-        fixture.set_state(session, each, test=0)
-        _hold(session, False)
-        _inject(session, "itank")
-        _, values = _ac(session, HARMONICS, ("v(tank)", f"v({FOLLOWER_NET})", "i(vam_out)", "i(vam_t)"))
-        y_core.append(values["i(vam_t)"] / values["v(tank)"])
-        if each == code:
-            driven = values
-    y_core = np.array(y_core)
-    follower = fit.follower(harmonic_freq, held[f"v({FOLLOWER_NET})"], -held["i(vam_out)"], held["v(p2)"],
-                            driven["v(tank)"], driven[f"v({FOLLOWER_NET})"], driven["i(vam_out)"])
+    # FOLLOWER AND TANK
+    parts = linear_parts(session, L1, code)
+    follower = parts["follower"]
     omega0 = 2 * math.pi * F0
     params["gmf"] = float(follower["gm"][0].real)
     params["cgsf"] = max(float(follower["gm"][0].imag / omega0), 0.0)
     params["gfo"] = float(follower["y_shunt"][0].real)
     params["cfo"] = max(float(follower["y_shunt"][0].imag / omega0), 0.0)
     params["cout"] = float(follower["cout"][0])
-    gain_fo = driven[f"v({FOLLOWER_NET})"][0] / driven["v(tank)"][0]
-    y_follower = 1j * omega0 * params["cgsf"] * (1 - gain_fo)
-    tank_fit = fit.tank(list(fixture.CODES), omega0, y_core[:, 0], y_follower)
+    y_follower = 1j * omega0 * params["cgsf"] * (1 - parts["gain_fo"][0])
+    tank_fit = fit.tank(list(fixture.CODES), omega0, parts["y_core"][:, 0], y_follower)
     log["tank_departure_pct"] = 100 * tank_fit.pop("departure")
     params |= tank_fit
 
     # NONLINEAR TERMS FROM A SINGLE TONE
-    fixture.set_state(session, code, test=0)
-    _hold(session, False)
-    _inject(session, None)
-    saved = (f"v({GATE_NET})", "v(ls)", "v(tank)", f"v({FOLLOWER_NET})", "v(p2)", "i(vam_t)", "i(vam_out)")
-    session.cmd("save " + " ".join(saved))
-    stop = TONE_SETTLE + TONE_PERIODS / F0
-    drive = {"m1": ([], [], [], [], []), "follower": ([], [], [], [], [])}
-    divider = 1 / (1 + 1j * 2 * math.pi * harmonic_freq * params["rg"] * params["ct"])
-    for level in TONE_DBM:
-        session.cmd(f"alterparam amplitude={measure.available_emf_amplitude(level, Z0):.9g}")
-        session.cmd("reset")
-        _hold(session, False)
-        _inject(session, None)
-        session.run(f"tran 5p {stop:.6g} 0 10p")
-        time = session.vector("time")
-        wave = {name: np.array([_phasors(time, session.vector(name), k) for k in (1, 2, 3)]) for name in saved}
-
-        v_gs = wave[f"v({GATE_NET})"] - wave["v(ls)"]
-        current = wave["i(vam_t)"] - wave["v(tank)"] * y_core[code]
-        nonlinear = current - transfer * v_gs
-        v_gi = v_gs * divider
-        for store, value in zip(drive["m1"], (v_gi[0], v_gi[1], v_gi[2], nonlinear[1], nonlinear[2])):
-            store.append(value)
-
-        u = wave["v(tank)"] - wave[f"v({FOLLOWER_NET})"]
-        device = wave[f"v({FOLLOWER_NET})"] * follower["y_shunt"] + wave["i(vam_out)"]
-        nonlinear = device - follower["gm"] * u
-        for store, value in zip(drive["follower"], (u[0], u[1], u[2], nonlinear[1], nonlinear[2])):
-            store.append(value)
-        if level == TONE_DBM[1]:
-            log["hd3_dbc"] = float(measure.db(abs(wave["v(p2)"][2] / wave["v(p2)"][0])))
-    session.cmd("alterparam amplitude=0")
-    session.cmd("reset")
-    session.cmd("save all")
+    drive, log["hd3_dbc"] = tone_drives(session, L1, code, parts, params)
     params["g2"], params["g3"] = fit.power_terms(*drive["m1"])
     params["g2f"], params["g3f"] = fit.power_terms(*drive["follower"])
     params["vlim"] = HOLD_FACTOR * abs(drive["m1"][0][-1])
@@ -312,22 +382,38 @@ def fit_core(session, code, folder, detector=True, noise=True):
 
     # NOISE, CORE ALONE
     if noise:
-        noise_path = folder / "model_noise.sp"
-        noise_path.write_text(deck("isalna input noise", CORE, code=code, quiet_noise=True))
-        session.source(noise_path)
-        densities, impedances = [], []
-        for resistance, reactance in NOISE_SOURCES:
-            capacitance = 1 / (omega0 * -reactance) if reactance < 0 else 1.0
-            inductance = reactance / omega0 if reactance > 0 else 1e-15
-            _set(session, rzs=resistance, czs=capacitance, lzs=inductance)
-            session.cmd("save all")
-            session.run(f"noise v(p2) vns lin 3 {F0 - 1e6:.8g} {F0 + 1e6:.8g}")
-            density = session.vector("inoise_spectrum").real ** 2
-            densities.append(measure.value_at(session.vector("frequency").real, density, F0))
-            impedances.append(complex(resistance, reactance))
-        sources = fit.noise_sources(impedances, densities)
-        params |= fit.noise_parameters(sources["se"], sources["si"], sources["c"])
-        log["noise"] = sources
+        noise_params, log["noise"] = noise_fit(session, folder, L1, code)
+        params |= noise_params
+    return params, log
+
+
+def fit_l2(session, code, folder, params, log, noise=True):
+    """Add the band L2 parameters to params from the band L2 core deck loaded in session, at the
+    best code in that band: the second bank for every code, and the noise at f2.
+
+    The second bank is what band high adds to the model's L1 tank, so the L1 fit must come first.
+    """
+    omega2 = 2 * math.pi * L2.f0
+    parts = linear_parts(session, L2, code)
+
+    # SECOND BANK
+    # The model's follower and its L1 tank, both at f2, are taken off the core's admittance.
+    codes = np.array(list(fixture.CODES))
+    y_follower = 1j * omega2 * params["cgsf"] * (1 - parts["gain_fo"][0])
+    y_l1 = params["gtank"] + codes * params["dgtank"] + 1j * omega2 * (params["ctank"] + codes * params["dctank"])
+    y_core = parts["y_core"][:, 0]
+    bank = fit.band_bank(codes, omega2, y_core - y_follower - y_l1)
+    log["bank_l2_departure_pct"] = 100 * bank.pop("departure")
+    params |= bank
+    branch = 1 / (bank["rband"] + codes * bank["drband"] + 1 / (1j * omega2 * (bank["cband"] + codes * bank["dcband"])))
+    log["gtank_l2"] = y_core.real
+    log["model_gtank_l2"] = (y_l1 + y_follower + branch).real
+    log["gld_l2"] = float(parts["y_coil"][code, 0].real)
+
+    # NOISE AT F2, CORE ALONE
+    if noise:
+        noise_params, log["noise_l2"] = noise_fit(session, folder, L2, code)
+        params |= {f"{name}_l2": value for name, value in noise_params.items()}
     return params, log
 
 
@@ -381,16 +467,16 @@ def detector_run(session, emfs, tap_vector):
 
 
 # MODEL RUNS
-def load_model_deck(session, params, code, folder, name="model", tones=None):
+def load_model_deck(session, params, code, folder, name="model", tones=None, band=L1):
     path = folder / f"{name}.sp"
-    path.write_text(deck(f"isalna model at code {code}", model_card(params), code=code,
-                         include_netlist=False, tones=tones))
+    path.write_text(deck(f"isalna model at code {code}, band {band.name}", model_card(params), band=band,
+                         code=code, include_netlist=False, tones=tones))
     session.source(path)
 
 
-def s21_db(session, code):
+def s21_db(session, code, f0=F0):
     fixture.set_state(session, code, test=0)
     _hold(session, False)
     _inject(session, "v1")
-    session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+    session.run(f"ac lin 1 {f0:.8g} {f0:.8g}")
     return float(measure.db(2 * session.vector("v(p2)")[0]))

@@ -1,32 +1,34 @@
-"""Two-tone IIP3 on the transistors at one corner, on the best-S21 code found there by AC."""
+"""Two-tone IIP3 on the transistors at one corner in both bands, each on its best-S21 code found there by AC."""
 
 from bench import fixture
+from bench.twotone import COMMON_PERIOD, P_TONE_DBM, SETTLE_SECONDS, TONES
 from isalna import measure
 from isalna.spice import Session
-
-TONES = (1.574e9, 1.576e9)
-P_TONE_DBM = -35.0
-SETTLE_SECONDS = 30e-9
-COMMON_PERIOD = 500e-9   # 1 / (f2 - f1)
 
 
 def main():
     emf = measure.available_emf_amplitude(P_TONE_DBM, fixture.Z0)
-    path = fixture.work_folder() / "twotone.sp"
-    path.write_text(fixture.deck("isalna two-tone bench", amplitude=emf, tones=TONES))
+    folder = fixture.work_folder()
     session = Session()
-    session.source(path)
-    code, gains = fixture.s21_by_code(session)
+    figures = {}
+    for band in fixture.BANDS.values():
+        suffix = "" if band.name == "l1" else f"_{band.name}"
+        tones = TONES[band.name]
+        path = folder / f"twotone{suffix}.sp"
+        path.write_text(fixture.deck(f"isalna two-tone bench, band {band.name}", amplitude=emf, tones=tones, band=band))
+        session.source(path)
+        code, gains = fixture.s21_by_code(session, band.f0)
 
-    fixture.set_state(session, code)
-    session.cmd("save v(p2)")
-    session.run(f"tran 5p {SETTLE_SECONDS + COMMON_PERIOD:.6g} 0 10p")
-    result = measure.iip3_dbm(session.vector("time"), session.vector("v(p2)"), *TONES, P_TONE_DBM, t_start=SETTLE_SECONDS)
+        fixture.set_state(session, code)
+        session.cmd("save v(p2)")
+        session.run(f"tran 5p {SETTLE_SECONDS + COMMON_PERIOD:.6g} 0 10p")
+        result = measure.iip3_dbm(session.vector("time"), session.vector("v(p2)"), *tones, P_TONE_DBM, t_start=SETTLE_SECONDS)
+        figures |= {f"code{suffix}": code, f"s21{suffix}_db": gains[code],
+                    f"iip3{suffix}_dbm": result["iip3_dbm"], f"im3{suffix}_dbc": result["im3_dbc"]}
 
-    print(f"code = {code}")
-    print(f"s21_db = {gains[code]:.6g}")
-    print(f"iip3_dbm = {result['iip3_dbm']:.6g}")
-    print(f"im3_dbc = {result['im3_dbc']:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    fixture.print_cpu_seconds()
 
 
 if __name__ == "__main__":

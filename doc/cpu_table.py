@@ -26,15 +26,15 @@ def run_seconds(folder):
 
 
 def bench_seconds(run_folder):
-    """Seconds and run counts by bench, the fault reruns under 'fault NAME'."""
+    """Seconds and run counts by bench, a fault's reruns under 'fault NAME (BENCH)'."""
     run_folder = Path(run_folder)
     spec = run_folder / "spec"
     if not spec.is_dir():
         raise ValueError(f"{run_folder} holds no spec folder")
     totals = {}
     places = [(bench.name, bench) for bench in spec.iterdir() if bench.is_dir()]
-    places += [(f"fault {fault.name}", bench) for fault in sorted((run_folder / "faults").glob("*"))
-               for bench in (fault / "run" / "spec").glob("*") if bench.is_dir()]
+    places += [(f"fault {fault.name} ({bench.name})", bench) for fault in sorted((run_folder / "faults").glob("*"))
+               for bench in sorted((fault / "run" / "spec").glob("*")) if bench.is_dir()]
     for name, bench in places:
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             seconds, count = totals.get(name, (0.0, 0))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The plan for the run cost, the compact core and the second band was read a third time, which gave F15 to F18. F16 and F18 are covered here, and F15 and F17 belong to the second band, which is not built yet. The table keeps each finding with the test or run that covers it.
+The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The plan for the run cost, the compact core and the second band was read a third time, which gave F15 to F18, and reading the compact core's views as an integrator would gave C5. The table keeps each finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -92,11 +92,21 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - low
      - The model's detector is the filtered mean of even powers of v(t).
      - bench/model.py fits c2 and c4 at 40 and 100 mV peak and compares the model's readings with the transistors' at 25, 63 and 140 mV peak (row model_detector, at every corner).
+   * - F15
+     - The band switch was first sized at tt, with 0.5 dB of loss in the budget. Its series resistance appears across the tank as w C / Q, and with code 7's 3.1 pF through it that is 0.8 mS against Ld's 4.3 mS at f2, 1.4 dB of S21 at tt. At slow_hot its resistance is about 1.7 times higher (1.4 to 2.3 dB), so S21 at L2 would fall to about 13.3 to 14.2 dB there and the detector's tap at the slow corners to about 20 mV.
+     - medium
+     - The band switch is sized at slow_hot with code 7's capacitance through it, 800 um of sg13_lv NMOS in 8 fingers (about 0.8 ohm at tt and 1.4 ohm at slow_hot). With band low it adds about 0.5 pF to the L1 tank, which Cfix gives back. The L2 gain budget carries 0.7 dB for the switch at tt and 1.4 dB at slow_hot.
+     - Project rows s21_l2 and detector_contrast_l2 at every corner, and s21_l2_mismatch and detector_contrast_l2_mismatch in the 8-sample run at tt. The model bench prints the tank conductance at f2 for every code with band high (gtank_l2_code0_ms to gtank_l2_code7_ms) beside Ld's own (gld_l2_ms).
    * - F16
      - The run-cost budget did not add up. With a second band CI would hold 26 rf runs, about 104 CPU minutes at a 4 minute rf run, against 120 for everything, while the rest already took 76 CPU minutes.
      - medium
      - Plain devices in wide fingers (293 extracted MOS fingers down to 119) and a detector that settles in 40 ns a code instead of 120 ns. The budget is 90 CPU minutes for one band and 150 for two, with one rf run at tt under 3 minutes.
      - The README's table of CPU minutes by bench (doc/cpu_table.py, from the CI run) and the CPU time that .ci/run prints at its end.
+   * - F17
+     - An L2 two-tone at 1.2266 and 1.2286 GHz is not coherent on the 500 ns record that serves 1.574 and 1.576 GHz. The tones fall between bins, the lower one leaks about -14 dBc into the IM3 bin, and IIP3 would read near -33 dBm and fail iip3_l2.
+     - medium
+     - The L2 tones are 1.2260 and 1.2280 GHz (613 and 614 times 2 MHz), so the 500 ns record holds whole cycles of both tones and their products, as at L1. They sit 0.6 MHz below f2 on average, inside the band.
+     - Project row iip3_l2 (iip3_l2_dbm from the twotone bench) at every corner. tests/test_measure.py holds a known answer for a cubic with a set IIP3 at the L2 tones, and a case where tones that are not whole cycles of the record are refused.
    * - F18
      - A single-ended square-law detector passes the carrier itself to its output. With a fast filter the ripple is several mV, and a reading over a part period carries part of it, enough to move the chosen code.
      - low
@@ -122,3 +132,8 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - low
      - make sim, make test and every target that runs Python install requirements.txt first where an import fails.
      - make setup, run on this machine when scikit-rf and matplotlib were missing, installed them before the first bench. .ci/run installs them too.
+   * - C5
+     - OpenROAD, reading the core's LEF with the kit's technology LEF, took every pin as an input signal, vdd and vss included, because no pin carried a direction or a use. A top-level power grid would leave the supplies unconnected, and a router could run wires over the RF nets, since the obstructions followed the drawn shapes only. signoff's lef check judges size, pins on their own nets and covered metal, and passed it.
+     - medium
+     - Each pin gets the direction and use of the pin table before the LEF view is written (vdd power, vss ground, the RF pins analog, the logic pins input signal, test_out output analog), and routing is blocked over the core on every metal that it uses.
+     - tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and checks every pin against the datasheet's pin table.

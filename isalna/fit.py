@@ -140,6 +140,35 @@ def tank(codes, omega0, y_core, y_follower):
     return {"ctank": float(c0), "dctank": float(dc), "gtank": float(g0), "dgtank": float(dg), "departure": departure}
 
 
+def band_bank(codes, omega, y_added):
+    """Series capacitance and resistance of the bank that band high adds, each linear in the code.
+
+    y_added is the admittance that band high adds at the tank pin for each code at omega. The bank
+    and its switches are taken as C in series with R, so their loss grows with the square of C.
+    Returns cband, dcband, rband, drband and the largest departure of the rebuilt admittance from
+    y_added, as a share of its size.
+    """
+    codes = _array("codes", codes)
+    omega = _scalar("omega", omega, positive=True)
+    y_added = _phasors("y_added", y_added, codes.size)
+    if codes.size < 2:
+        raise ValueError("the bank fit needs two codes or more")
+    if np.any(y_added == 0):
+        raise ValueError("band high adds nothing at some code")
+    impedance = 1 / y_added
+    if np.any(impedance.imag >= 0):
+        raise ValueError("band high does not add a capacitance at every code")
+    capacitance = -1 / (omega * impedance.imag)
+    dc, c0 = np.polyfit(codes, capacitance, 1)
+    dr, r0 = np.polyfit(codes, impedance.real, 1)
+    resistance = r0 + dr * codes
+    if np.any(resistance <= 0):
+        raise ValueError(f"the bank's series resistance is not positive at every code ({r0:.3g} + {dr:.3g} a code)")
+    rebuilt = 1 / (resistance + 1 / (1j * omega * (c0 + dc * codes)))
+    departure = float(np.max(np.abs(rebuilt - y_added) / np.abs(y_added)))
+    return {"cband": float(c0), "dcband": float(dc), "rband": float(r0), "drband": float(dr), "departure": departure}
+
+
 # NOISE
 def noise_sources(z_source, s_total):
     """Equivalent input noise from the noise referred to a source EMF at several source impedances.

@@ -30,7 +30,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
     // SECOND BANK, IN WITH BAND HIGH
     parameter real cband = 0 from [0:inf);         // code 0, in series with the band switch
     parameter real dcband = 0;
-    parameter real rband = 1 from (0:inf);         // band switch and unit switches, code 0
+    parameter real rband = 1 from (0:inf);         // band switch and unit switches in series, code 0
     parameter real drband = 0;
 
     // FOLLOWER
@@ -117,10 +117,10 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
         I(tank, vdd) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
 
         // SECOND BANK
-        // Its capacitance returns through the band switch, which opens with band low. The small
-        // conductance keeps bank2 at a DC level when the switch is open.
-        I(tank, bank2) <+ ddt((cband + code * dcband) * V(tank, bank2));
-        I(bank2, vss) <+ (high / (rband + code * drband) + 1e-9) * V(bank2, vss);
+        // bank2 solves the bank's C in series with its switches without loading the tank, and the
+        // tank draws that current scaled by the band level, as the bank's units follow the trim levels.
+        I(bank2, vss) <+ V(bank2, vss) / (rband + code * drband) - ddt((cband + code * dcband) * V(tank, bank2));
+        I(tank, vss) <+ high * V(bank2, vss) / (rband + code * drband);
 
         // FOLLOWER
         u = V(tank, vdd) - V(fo, vss);

@@ -108,6 +108,46 @@ def test_tank_reports_a_bent_bank():
     assert 0.02 < found["departure"] < 0.06
 
 
+# SECOND BANK
+W2 = 2 * math.pi * 1.2276e9
+
+
+def bank_case(c0=1.9e-12, dc=0.12e-12, r0=0.86, dr=0.034):
+    codes = np.arange(8)
+    return codes, 1 / (r0 + dr * codes + 1 / (1j * W2 * (c0 + dc * codes)))
+
+
+def test_band_bank_recovers_a_series_bank():
+    codes, added = bank_case()
+    found = fit.band_bank(codes, W2, added)
+    assert found["cband"] == pytest.approx(1.9e-12, rel=1e-9)
+    assert found["dcband"] == pytest.approx(0.12e-12, rel=1e-9)
+    assert found["rband"] == pytest.approx(0.86, rel=1e-9)
+    assert found["drband"] == pytest.approx(0.034, rel=1e-6)
+    assert found["departure"] < 1e-9
+
+    # the loss of a series switch grows with the square of the bank's capacitance
+    assert added[7].real / added[0].real == pytest.approx((1.9 + 0.84) ** 2 / 1.9 ** 2 * (0.86 + 7 * 0.034) / 0.86, rel=0.01)
+
+
+def test_band_bank_reports_a_bent_bank():
+    codes, added = bank_case()
+    added[4] *= 1.04
+    assert 0.02 < fit.band_bank(codes, W2, added)["departure"] < 0.06
+
+
+def test_band_bank_rejects_what_no_series_bank_gives():
+    codes, added = bank_case()
+    with pytest.raises(ValueError):
+        fit.band_bank(codes, W2, added.conj())
+    with pytest.raises(ValueError):
+        fit.band_bank(codes, W2, 1j * added.imag - 1e-3)
+    with pytest.raises(ValueError):
+        fit.band_bank(codes[:1], W2, added[:1])
+    with pytest.raises(ValueError):
+        fit.band_bank(codes, W2, added[:-1])
+
+
 # NOISE
 def noise_case(se, si, c):
     impedances = np.array([1e-3, 50, 150, 50 - 50j, 20 + 40j])

@@ -414,3 +414,43 @@ def test_iip3_rejects_im3_in_numerical_noise():
     time, output = two_tone(10.0, 0.0, 0.003, 1.574e9, 1.576e9, stop=600e-9, mean_step=5e-12)
     with pytest.raises(ValueError):
         measure.iip3_dbm(time, output, 1.574e9, 1.576e9, -40.0)
+
+
+# TWO-TONE AT THE L2 TONES
+# The twotone bench's record: 613 and 614 times 2 MHz, whole cycles of the 500 ns common period after 30 ns.
+L2_TONES = (1.226e9, 1.228e9)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+@pytest.mark.parametrize("iip3", [-5.0, -12.0])
+def test_iip3_of_a_cubic_at_the_l2_tones(sign, iip3):
+    a1, p_in = 6.0, -35.0
+    amplitude = math.sqrt(2 * Z0 * 1e-3 * 10 ** (p_in / 10))
+    a3 = sign * 4 / 3 * a1 / (2 * Z0 * 1e-3 * 10 ** (iip3 / 10))
+    time = uneven_time(540e-9, 5e-12, seed=3)
+    x = amplitude * (np.cos(2 * np.pi * L2_TONES[0] * time + 0.4) + np.cos(2 * np.pi * L2_TONES[1] * time - 1.1))
+    result = measure.iip3_dbm(time, a1 * x + a3 * x ** 3, *L2_TONES, p_in, t_start=30e-9)
+
+    # Each fundamental gains 9/4 a3 A^3 from the cubic, each product at 2 f1 - f2 and 2 f2 - f1 is 3/4 a3 A^3.
+    fundamental = abs(a1 * amplitude + 9 / 4 * a3 * amplitude ** 3)
+    im3_dbc = 20 * math.log10(3 / 4 * abs(a3) * amplitude ** 3 / fundamental)
+    assert result["im3_dbc"] == pytest.approx(im3_dbc, abs=0.02)
+    assert result["im3_low_dbc"] == pytest.approx(im3_dbc, abs=0.02)
+    assert result["im3_high_dbc"] == pytest.approx(im3_dbc, abs=0.02)
+    assert result["iip3_dbm"] == pytest.approx(p_in - im3_dbc / 2, abs=0.01)
+    assert result["iip3_dbm"] == pytest.approx(iip3, abs=0.1)
+    assert result["fund_v"] == pytest.approx(fundamental, rel=1e-3)
+    assert result["periods"] == 1
+
+
+@pytest.mark.parametrize("tones", [
+    (1.2261e9, 1.2281e9),          # 2 MHz apart, but 613.05 and 614.05 cycles in 500 ns
+    (1.226e9, 1.2281e9),           # one tone on the grid, the other off it
+    (1.226e9, 1.228e9 + 50e3),     # 614.025 cycles
+    (1.2255e9, 1.2275e9),          # whole cycles of 2 us only, longer than the record
+])
+def test_iip3_refuses_tones_off_the_record_grid(tones):
+    time = uneven_time(540e-9, 5e-12, seed=3)
+    x = 0.0056 * (np.cos(2 * np.pi * tones[0] * time) + np.cos(2 * np.pi * tones[1] * time))
+    with pytest.raises(ValueError):
+        measure.iip3_dbm(time, 6.0 * x - 500.0 * x ** 3, *tones, -35.0, t_start=30e-9)

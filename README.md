@@ -1,13 +1,15 @@
 # isalna
 
-isalna is a low-noise amplifier hard macro for the GNSS L1 band (1.57542 GHz), built from sg13_lv MOS devices of IHP SG13G2 on a 1.2 V supply (1.08 to 1.32 V, -40 to 105 C). A PCSNIM cascode takes the input match and the noise match from a small input device with a MIM across its gate and source. A constant-gm reference on rppd biases it, a source follower drives 50 ohm, and a 3-bit MIM bank trims the output tank. A square-law detector on the follower output lets a production tester centre the tank with a CW source and a voltmeter.
+isalna is a low-noise amplifier hard macro for the GNSS L1 band (1.57542 GHz) and, with its band pin high, the L2 band (1.22760 GHz), built from sg13_lv MOS devices of IHP SG13G2 on a 1.2 V supply (1.08 to 1.32 V, -40 to 105 C). A PCSNIM cascode takes the input match and the noise match from a small input device with a MIM across its gate and source. A constant-gm reference on rppd biases it, a source follower drives 50 ohm, and a 3-bit MIM bank trims the output tank. A square-law detector on the follower output lets a production tester centre the tank with a CW source and a voltmeter.
+
+The second band is a mode of the same core. The band pin closes an 800 um NMOS switch that returns a second bank (bank_l2, a fixed MIM and seven binary units on the same trim pins) to vss, which moves the tank from 3.35 pF to about 5.6 pF at code 3. The board takes a 29 nH Lg for L2 in place of the 17 nH one, so the input resonates at 1.2276 GHz with the same Ct. The switch is sized at slow_hot with code 7's capacitance through it, since its resistance appears across the tank as w C / Q. The trim and band lines are decoupled to vss on chip, because with band low the second bank's common node swings with the tank (doc/notes/bank-l2-off-loss.md). The tester centres the tank in either band with the same search, at its own frequency.
 
 ```
  RF in --Lg*--> rf_in --Cin--> g --[M1 + Cex(g-s), Ls* at source]--[M2 cascode]--> tank --[M3 follower, M4 sink]--> Cout --> rf_out --> 50 ohm
                                 ^                                                 |   |                          |
                 constant-gm rppd reference --Rg                     Ld* to vdd --+   +-- Cfix + bank (trim2..0)  +-- Cdet --> detector --RC--> gate --> test_out
-                                                                                                                              (test_en)
- * lumped coil model outside the core (board/coils.spice)
+                                                                                     +-- bank_l2 (trim2..0) --[band switch]-- vss      (test_en)
+ * lumped coil model outside the core (board/coils.spice); Lg* has one value for each band
 ```
 
 ## Results

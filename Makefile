@@ -47,7 +47,7 @@ lub-kit:
 	signoff run tests/cases/lub_two_shapes.toml --only drc
 
 sim: setup layout model
-	signoff sim signoff/isalna.toml rf stab dc startup --corner tt --samples 0
+	signoff sim signoff/isalna.toml rf rf_l2 stab dc startup --corner tt --samples 0
 
 # The LEF test reads the drawn core, so the layout comes first.
 test: setup layout

@@ -34,8 +34,9 @@ vbrown supply_brown 0 pwl(0 0 10n {vdd} 1m {vdd} 1.001m 0.4 1.031m 0.4 3.031m {v
 xbrown supply_brown board
 
 * FORCED-ON REFERENCE
-* A DC supply never fires the start-up, so a 50 uA pull on the mirror gate during the first
-* 10 ns forces the loop on. The source is the testbench's and reaches the loop by its node name in the
+* The transient starts from zero node voltages (uic): with a start-up node left floating, as in
+* the planted release fault, ngspice found no operating point at slow_cold. The DC supply then
+* steps from 0 V, and a 50 uA pull on the mirror gate during the first 10 ns forces the loop on. The source is the testbench's and reaches the loop by its node name in the
 * extracted netlist.
 vforced supply_forced 0 {vdd}
 xforced supply_forced board
@@ -44,7 +45,7 @@ ikick xforced.xdut.xbias_pgate 0 pulse(0 50u 0 1n 1n 10n 1)
 .control
 set num_threads=1
 save i(v.xramp.vcascode) i(v.xslow.vcascode) i(v.xcreep.vcascode) i(v.xbrown.vcascode) i(v.xforced.vcascode)
-tran 10n 10.4m 0 10u
+tran 10n 10.4m 0 10u uic
 meas tran forced find i(v.xforced.vcascode) at=10.39m
 let cascode_ma = forced*1e3
 echo "i_cascode_forced_ma = $&cascode_ma"

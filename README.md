@@ -39,17 +39,19 @@ The plot is drawn by doc/plots/response.py from the rf bench's tt folder of that
 
 ## Layout
 
-The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: layout/procs.tcl holds the drawing procedures, layout/input.tcl draws the input cell (lna and bias), layout/bank.tcl the bank cell, layout/output.tcl the output cell (buffer and detector), and layout/isalna_core.tcl places the three cells side by side, runs vg4 across the bank, labels the pins and writes the GDS and the LEF view. `make layout` writes build/gds/isalna_core.gds and build/lef/isalna_core.lef. A short KLayout step (layout/add_extblock.py) adds the resistor marker (EXTBlock) that Magic leaves out of rppd in the GDS, without which no resistor is extracted. The signal runs left to right: rf_in, Cin and Cex into the M1 and M2 array, the tank band on TopMetal2 over the bank, then the follower and Cout to rf_out, with the detector below the follower.
+The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: layout/procs.tcl holds the drawing procedures, layout/input.tcl draws the input cell (lna and bias), layout/bank.tcl the bank cell (both banks and the band switch), layout/output.tcl the output cell (buffer and detector), and layout/isalna_core.tcl places the three cells side by side, runs vg4 across the bank, labels the pins, gives each its LEF direction and use, blocks routing over the core and writes the GDS and the LEF view. `make layout` writes build/gds/isalna_core.gds and build/lef/isalna_core.lef. A short KLayout step (layout/add_extblock.py) adds the resistor marker (EXTBlock) that Magic leaves out of rppd in the GDS, without which no resistor is extracted. The signal runs left to right: rf_in, Cin and Cex into the M1 and M2 array, the tank band on TopMetal2 over the bank, then the follower and Cout to rf_out, with the detector below the follower.
 
 ![Layout of isalna_core](doc/plots/layout.png)
 
 | Cell | Size | Layout |
 |---|---|---|
 | input | 80 x 200 um | M1 and M2 in one diffusion row, 8 fingers of 12 um each with drains merged, the 1:8 replica pair at the row's end and dummies at both ends, in its own tie ring. The M1 source runs about 59 um to the ls pin on TopMetal2. The constant-gm pair as x W W U W W x in 4 um fingers, the PMOS mirror as one row of 24 um fingers with the diode and unit mirror in the middle and the vg1 and vg4 fingers spread symmetrically about them. The eight decoupling MIMs sit over the bias devices |
-| bank | 36.7 x 200 um | Seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them |
+| bank | 115.6 x 200 um | Three columns. The L1 bank: seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them. bank_l2: its seven units in the same order beside them, each switch one 27 um finger returned to a common node on Metal4, which runs down to the two fixed MIMs and over the band switch (8 upright fingers of 100 um, source straps to the vss planes on both sides). The trim and band decoupling MIMs, each with a via stack to its own line at the right edge |
 | output | 76 x 200 um | M3 in 12 fingers of 10 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3. The buffer and the detector each sit in a tie ring |
 
-In the CI run of a66ff1e, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match, the LEF view passed and an area of 38,540 um² (192.7 um by 200 um), against the plan's 0.055 mm² for this step and 0.06 mm² with the second bank. The extracted core holds 119 MOS fingers (75 NMOS and 44 PMOS, 8 dummies among them, counted in `signoff extract`'s netlist of the same drawing), against 293 in the earlier drawing and the plan's 150. The bank cell is one column, so the second bank can stand beside it.
+In the CI run of COMMIT, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 142 MOS fingers (90 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150. bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
+
+The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. Every metal is then blocked over at least 99.8% of the core, the rest being Magic's clearance round the pins. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
 
 The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 16.2 um (`make check` in the same CI run). The pending list keeps this as a 'tool:' row.
 
@@ -83,11 +85,11 @@ All three planted faults were caught in that run: the start-up that never releas
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit a block: lna, bias, buffer, bank, detector, and isalna_core |
+| ip/ | one hand-written SPICE subcircuit a block: lna, bias, buffer, bank, bank_l2, detector, and isalna_core |
 | layout/ | the Magic scripts, one a cell, with their drawing procedures and the core script, the EXTBlock step and the LU.b check |
-| board/ | lumped coils |
+| board/ | lumped coils, with a gate coil for each band |
 | model/ | the Verilog-A model |
-| bench/ | benches: rf, stab, model, twotone (command benches in Python), dc, startup (decks), and block and datasheet benches |
+| bench/ | benches: rf (both bands, rf_l2 with --band l2), stab, model, twotone (command benches in Python), dc, startup (decks), and block and datasheet benches |
 | isalna/ | measurement, model fit, trim and ngspice session code |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
@@ -96,16 +98,16 @@ All three planted faults were caught in that run: the start-up that never releas
 
 ## Use
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45, OpenVAF, Magic, the klayout Python module (PYTHON_EXE) and the IHP SG13G2 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs `signoff`, the machine's sign-off command, with ngspice 45, OpenVAF, Magic, OpenROAD (for the LEF test), the klayout Python module (PYTHON_EXE) and the IHP SG13G2 PDK under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the core, trims and measures it at tt with `signoff sim` and prints the rows |
+| `make sim` | draws the core, trims and measures it in both bands at tt with `signoff sim` and prints the rows |
 | `make test` | runs the pytest tests |
 | `make check` | the test command of CI: the tests, the LU.b check on the drawn core, then `signoff run` on every configuration in signoff/ |
 | `make layout` | writes build/gds/isalna_core.gds and the LEF view build/lef/isalna_core.lef |
 | `make model` | compiles model/isalna.va with OpenVAF into build/model/isalna.osdi |
-| `make plot` | runs the codes bench at tt and redraws doc/plots/codes_tt.png and doc/plots/layout.png |
+| `make plot` | runs the codes benches of both bands at tt and redraws doc/plots/codes_tt.png, doc/plots/codes_l2_tt.png and doc/plots/layout.png |
 | `make record RUN=folder` | writes the trim record (doc/trim-run.md), the datasheet's rows table and the readings, response and two-tone plots from a whole sign-off run of isalna.toml |
 | `make cost RUN=folder` | prints the CPU minutes by bench of a whole sign-off run of isalna.toml and of isalna_core.toml beside it |
 | `make crossings` | the four crossings on the extracted core (doc/crossings.md), outside CI |
@@ -118,4 +120,4 @@ Every target that runs Python installs requirements.txt first where an import fa
 
 ## Open items
 
-signoff/pending holds the 'tool:' row for LU.b, and the second band (bank_l2, its band pin and its L2 rows), which the specification names as later work and which is not built yet.
+signoff/pending holds only the 'tool:' row for LU.b.

@@ -1,6 +1,6 @@
 # isalna datasheet
 
-isalna is a low-noise amplifier hard macro for the GNSS L1 band at 1.57542 GHz, drawn in sg13_lv MOS devices of IHP SG13G2 for a 1.2 V supply. It takes a 50 ohm antenna feed through an external gate coil and drives 50 ohm from a source follower. A 3-bit capacitor bank trims the output tank, and a detector lets a production tester find the right code with a CW source and a voltmeter. The core is 192.7 um by 200 um and draws 5.69 mW at typical.
+isalna is a low-noise amplifier hard macro for the GNSS L1 band at 1.57542 GHz and, with its band pin high, the GPS L2 band at 1.22760 GHz, drawn in sg13_lv MOS devices of IHP SG13G2 for a 1.2 V supply. It takes a 50 ohm antenna feed through an external gate coil and drives 50 ohm from a source follower. A 3-bit capacitor bank trims the output tank, and a detector lets a production tester find the right code with a CW source and a voltmeter. The core is 271.6 um by 200 um.
 
 Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3 and the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner. Unless a row says otherwise, figures come from the sign-off run in CI on commit a66ff1e (`.ci/run` on a clean clone, which runs `signoff run` whole on signoff/isalna.toml and signoff/isalna_core.toml).
 
@@ -34,22 +34,23 @@ M1 and M2 form the PCSNIM cascode. The MIM across M1's gate and source (Cex) set
 | test_en | input | signal | high powers the detector and connects it to test_out |
 | test_out | output | analog | detector DC level in test mode, high impedance otherwise |
 
-A higher code adds capacitance and lowers the tank frequency by about 2.5% a step. Code 3 is centred at tt.
+A higher code adds capacitance and lowers the tank frequency by about 2.5% a step, in either band. Code 3 is centred at tt in both bands. With band high an 800 um NMOS switch returns bank_l2 (a fixed MIM and seven binary units on the same trim pins) to vss, which moves the tank from about 3.35 pF to 5.6 pF at code 3. With band low bank_l2 stays in series with the open switch and adds about 0.58 pF, which the L1 fixed MIM gives back. The trim lines and the band line are decoupled to vss on chip (1 pF and 2.7 pF), so the host's drive impedance does not load the tank.
 
-The LEF view (build/lef/isalna_core.lef, written by `make layout`) gives the pins on their own metal at the core's edge: vdd and vss as the Metal3 rails along the top and bottom edges, rf_in and ls on TopMetal2 at the left edge, rf_out on TopMetal2 at the right edge, tank on TopMetal2 at the top edge, and trim0 to trim2, test_en and test_out on Metal2 at the bottom edge. The rest of the drawing is obstruction.
+The LEF view (build/lef/isalna_core.lef, written by `make layout`) gives the pins on their own metal at the core's edge, each with the direction and use of the table above: vdd and vss as the Metal3 rails along the top and bottom edges, rf_in and ls on TopMetal2 at the left edge, rf_out on TopMetal2 at the right edge, tank on TopMetal2 at the top edge, and trim0 to trim2, band, test_en and test_out on Metal2 at the bottom edge. Routing is blocked over the whole core on every metal, pins excepted, so no top-level wire runs over the RF nets. tests/test_lef.py reads the view in OpenROAD with the kit's technology LEF and checks every pin against this table.
 
 ## Application circuit
 
 | Part | Value | Where |
 |---|---|---|
-| Lg | 17 nH, Q 30 | 50 ohm source to rf_in |
+| Lg, L1 | 17 nH, Q 30 | 50 ohm source to rf_in, band low |
+| Lg, L2 | 29 nH, Q 30 | 50 ohm source to rf_in, band high |
 | Ls | 1.5 nH, Q 10 | ls to ground |
 | Ld | 3 nH, Q 10 | vdd to tank |
 | Load | 50 ohm | rf_out, no blocking capacitor needed |
-| Host pins | CMOS levels | trim0 to trim2 and test_en, driven through 1 kohm in every bench |
+| Host pins | CMOS levels | trim0 to trim2, band and test_en, driven through 1 kohm in every bench |
 | Tester | 10 Mohm, 1 pF | test_out |
 
-The coils are modelled as an inductance with a fixed series resistance of w0 L / Q, which holds near f0.
+The coils are modelled as an inductance with a fixed series resistance of w L / Q at the band's own carrier, which holds near it. The L2 Lg scales Lg + Ls by (f1/f2)², so the input resonates at 1.2276 GHz with the same Ct, and Rin = gm1 Ls / Ct does not move with the band. Ls and Ld are the same parts in both bands.
 
 ## Operating range
 
@@ -65,7 +66,7 @@ Every row is judged at these five corners. The mismatch run draws 8 fixed-seed s
 
 ## Trim and test mode
 
-The tester applies -30 dBm at 1.57542 GHz to rf_in from 50 ohm and raises test_en. It sets each code in turn, waits 40 ns, and takes as the reading the mean of test_out over the last 16 carrier periods (10.16 ns) of that dwell. It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 320 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf bench runs it on the extracted transistors at every corner and in every mismatch sample before it measures the part.
+The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en. It sets each code in turn, waits 40 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 320 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
 
 The dwell is five times a 6 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 18 to 28 ns of the tone's start, with a time constant of 2.8 to 4.3 ns (rf bench, extracted).
 
@@ -88,27 +89,29 @@ The trim run on the extracted transistors at every corner and in the mismatch sa
 ## Results
 
 <!-- rows table, written by doc/rows_table.py -->
-| Row | Figure | Limit | tt | Least over corners | Greatest over corners | 8 mismatch samples at tt | Source |
-|---|---|---|---|---|---|---|---|
-| function_tt | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.4 dB |  |  |  | extracted |
-| function | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.4 dB | 15.1 dB | 19.2 dB |  | extracted |
-| s21 | S21 at 1.57542 GHz on the detector's chosen code | at least 12 dB | 17.7 dB | 15.4 dB | 19.5 dB | 17.2 dB to 18.7 dB | extracted |
-| nf | NF at 1.57542 GHz from .noise with a 290 K source, chosen code | at most 4 dB | 1.67 dB | 1.23 dB | 2.39 dB | 1.57 dB to 1.74 dB | extracted |
-| s11 | worst S11 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -21.6 dB | -21.6 dB | -11.9 dB | -26.0 dB to -19.3 dB | extracted |
-| s22 | worst S22 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -12.7 dB | -16.0 dB | -10.2 dB | -13.9 dB to -11.3 dB | extracted |
-| peak | distance of the S21 peak from 1.57542 GHz on the chosen code | at most 3 % | 0.118 % | 0.118 % | 0.458 % |  | extracted |
-| trim_code | detector's chosen code against the best-S21 code | at most 1 codes | 0 codes | 0 codes | 0 codes | 0 codes to 0 codes | extracted |
-| iip3 | IIP3 from a coherent two-tone FFT at 1.574 and 1.576 GHz, on the model fitted at this corner | at least -20 dBm | -14.5 dBm | -15.6 dBm | -13.4 dBm |  | model |
-| dc_power | DC power, test mode off | at most 12 mW | 5.69 mW |  |  |  | extracted |
-| stability | Edwards-Sinsky mu, least over 0.1 to 10 GHz and all eight codes | at least 1 | 1.05 | 1.04 | 1.05 |  | extracted |
-| startup | cascode current after a supply ramp from 0 V, over the current with the self-biased reference forced on | at least 0.95, at most 1.05 | 1.00 | 1.00 | 1.00 |  | extracted |
-| model_s21 | model S21 at 1.57542 GHz against the transistors at the same corner | at most 1 dB | 0.272 dB | 0.0540 dB | 0.292 dB |  | model and extracted |
-| nf_stretch | NF at 1.57542 GHz, stretch | at most 3 dB | 1.67 dB |  |  |  | extracted |
-| s11_stretch | worst S11 over the band at the worst corner, stretch | at most -10 dB | -21.6 dB | -21.6 dB | -11.9 dB |  | extracted |
-| gain_agreement | CW gain from the transient against S21 from AC, on the chosen code | at most 1 dB | 0.325 dB |  |  |  | extracted |
-| model_nf | model NF at 1.57542 GHz against the transistors on the best-S21 code | at most 0.5 dB | 0.00210 dB | 0.00210 dB | 0.0164 dB |  | model and extracted |
-| model_detector | worst model detector reading rise at 25, 63 and 140 mV peak against the transistors, over the larger of 10% and 2 mV | at most 1 | 0.359 | 0.185 | 0.359 |  | model and extracted |
-| detector_contrast | chosen code's detector reading over the highest reading two or more codes away | at least 1 mV | 30.0 mV | 25.5 mV | 45.9 mV | 26.5 mV to 35.3 mV | extracted |
+| Row | Figure | Limit | L1 at tt | L1 worst corner | L1 mismatch at tt | L2 at tt | L2 worst corner | L2 mismatch at tt | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt, function_l2_tt | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.6 dB |  |  | 17.0 dB |  |  | extracted |
+| function, function_l2 | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.6 dB | 15.7 dB (slow_hot) |  | 17.0 dB | 14.6 dB (slow_hot) |  | extracted |
+| s21, s21_l2 | S21 at 1.57542 GHz on the detector's chosen code | at least 12 dB | 17.9 dB | 15.9 dB (slow_hot) | 16.7 to 18.8 dB | 17.2 dB | 14.7 dB (slow_hot) | 16.0 to 18.0 dB | extracted |
+| nf, nf_l2 | NF at 1.57542 GHz from .noise with a 290 K source, chosen code | at most 4 dB | 1.63 dB | 2.26 dB (slow_hot) | 1.54 to 1.75 dB | 1.64 dB | 2.24 dB (slow_hot) | 1.57 to 1.74 dB | extracted |
+| s11, s11_l2 | worst S11 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -21.4 dB | -12.3 dB (fast_hot) | -21.7 to -19.2 dB | -22.1 dB | -11.1 dB (fast_hot) | -22.1 to -20.8 dB | extracted |
+| s22, s22_l2 | worst S22 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -13.1 dB | -9.72 dB (fast_cold) | -15.7 to -11.8 dB | -11.4 dB | -9.26 dB (fast_cold) | -13.1 to -10.4 dB | extracted |
+| peak, peak_l2 | distance of the S21 peak from 1.57542 GHz on the chosen code | at most 3 % | 0.326 % | 1.63 % (fast_cold) |  | 0.307 % | 0.991 % (slow_cold) |  | extracted |
+| trim_code, trim_code_l2 | detector's chosen code against the best-S21 code | at most 1 codes | 0 codes | 1.00 codes (fast_cold) | 0 to 0 codes | 0 codes | 0 codes (every corner) | 0 to 0 codes | extracted |
+| iip3, iip3_l2 | IIP3 from a coherent two-tone FFT at 1.574 and 1.576 GHz, on the model fitted at this corner | at least -20 dBm | -14.3 dBm | -15.9 dBm (slow_cold) |  | -13.7 dBm | -14.8 dBm (slow_cold) |  | model |
+| dc_power | DC power, test mode off | at most 12 mW | 5.69 mW |  |  |  |  |  | extracted |
+| stability | Edwards-Sinsky mu, least over 0.1 to 10 GHz and all eight codes | at least 1 | 1.07 | 1.05 (fast_cold) |  |  |  |  | extracted |
+| startup | cascode current after a supply ramp from 0 V, over the current with the self-biased reference forced on | at least 0.95, at most 1.05 | 1.00 | 1.00 (every corner) |  |  |  |  | extracted |
+| model_s21, model_s21_l2 | model S21 at 1.57542 GHz against the transistors at the same corner | at most 1 dB | 0.285 dB | 0.288 dB (slow_hot) |  | 0.117 dB | 0.169 dB (slow_hot) |  | model and extracted |
+| nf_stretch, nf_l2_stretch | NF at 1.57542 GHz, stretch | at most 3 dB | 1.63 dB |  |  | 1.64 dB |  |  | extracted |
+| s11_stretch, s11_l2_stretch | worst S11 over the band at the worst corner, stretch | at most -10 dB | -21.4 dB | -12.3 dB (fast_hot) |  | -22.1 dB | -11.1 dB (fast_hot) |  | extracted |
+| gain_agreement, gain_agreement_l2 | CW gain from the transient against S21 from AC, on the chosen code | at most 1 dB | 0.347 dB |  |  | 0.213 dB |  |  | extracted |
+| model_nf, model_nf_l2 | model NF at 1.57542 GHz against the transistors on the best-S21 code | at most 0.5 dB | 0.00137 dB | 0.0150 dB (fast_hot) |  | 0.00448 dB | 0.0160 dB (fast_hot) |  | model and extracted |
+| model_detector | worst model detector reading rise at 25, 63 and 140 mV peak against the transistors, over the larger of 10% and 2 mV | at most 1 | 0.352 | 0.352 (tt) |  |  |  |  | model and extracted |
+| detector_contrast, detector_contrast_l2 | chosen code's detector reading over the highest reading two or more codes away | at least 1 mV | 28.8 mV | 28.8 mV (tt) | 22.0 to 34.3 mV | 38.2 mV | 22.8 mV (slow_hot) | 29.3 to 45.5 mV | extracted |
+
+L1 is 1.57542 GHz with band low, and L2 is 1.22760 GHz with band high and the L2 board's Lg. Each L2 figure is that of the row named with _l2, under the L1 row's limit, with S11 and S22 taken over 1.2174 to 1.2378 GHz. The worst corner is the one nearest the limit, and the mismatch columns give the range over the 8 fixed-seed samples at tt.
 <!-- end of rows table -->
 
 gain_agreement, detector_contrast, model_nf and model_detector are the project's own rows. gain_agreement holds the CW gain from the transient within 1 dB of S21 from AC. detector_contrast asks that the chosen code's reading stand at least 1 mV above the highest reading two or more codes away, at every corner and in every mismatch sample. model_nf and model_detector hold the model's NF and detector readings to the transistors at every corner.
@@ -157,24 +160,24 @@ The eight codes at tt, extracted, test mode off (`make plot`, bench codes, on co
 
 ## Model
 
-model/isalna.va is one Verilog-A module that OpenVAF compiles (`make model`) and ngspice runs through OSDI. Its pins are those of the core, in the same order, so it can stand in for the core in a receiver's bench with the coils outside, as on the board. trim0 to trim2 and test_en are read as logic levels with a smooth threshold at half the supply and draw no current.
+model/isalna.va is one Verilog-A module that OpenVAF compiles (`make model`) and ngspice runs through OSDI. Its pins are those of the core, in the same order, so it can stand in for the core in a receiver's bench with the coils outside, as on the board. trim0 to trim2, band and test_en are read as logic levels with a smooth threshold at half the supply and draw no current.
 
 | Part | Model |
 |---|---|
 | Input | Cin in series, then the gate node with Rb and Cp to ground, Rg and Ct to the ls pin |
 | M1 | a current gm v + g2 v² + g3 v³ from tank to ls, v across Ct, so the current returns through the board's Ls. The g2 and g3 terms take v held under vlim, five times the swing of the top fitting tone |
-| Tank | G and C from tank to vdd, each linear in the code read from the trim pins |
+| Tank | G and C from tank to vdd, each linear in the code read from the trim pins. With band high, bank_l2 as a capacitance in series with its switches' resistance, both linear in the code, so the switch loss grows with C² |
 | Follower | a current gmf u + g2f u² + g3f u³ into fo (u held under vlimf in the same way), u from tank to fo, with Cgs across it, G and C from fo to ground, and Cout to rf_out |
-| Noise | a series voltage at rf_in and a shunt current after it, correlated in phase and in quadrature at f0 |
+| Noise | a series voltage at rf_in and a shunt current after it, correlated in phase and in quadrature, one set for each band at its own carrier |
 | Detector | the first-order filtered mean of c2 v² + c4 v⁴, v being fo AC-coupled with 2 ns, plus the rest level, switched by test_en |
 | Supply | the DC current of the cascode through the tank pin, and the rest at vdd, with the detector's share in test mode |
 
 The model bench (bench/model.py) fits every value at its own corner on the extracted core, through the core's own nets, and never from the chain's S21.
 
-- The gate network and gm from 1 A driven into rf_in with the tank held at AC ground, over 1.40 to 1.75 GHz, fitted to the voltages at rf_in, the gate and ls and to the current into the tank pin.
-- The tank from a current injected at the tank pin, for each code at f0, less the follower's own part.
+- The gate network and gm from 1 A driven into rf_in with the tank held at AC ground, over 1.10 to 1.75 GHz so that one set serves both bands, fitted to the voltages at rf_in, the gate and ls and to the current into the tank pin.
+- The tank from a current injected at the tank pin, for each code at f0, less the follower's own part, and with band high and the L2 board for each code at f2, which gives bank_l2 and its switch loss. Ld's own conductance at f2 comes from the same injection.
 - The follower from a current injected at rf_out with the tank held, and from the tank drive.
-- The noise from the core alone behind five noiseless source impedances (about 0, 50 and 150 ohm, 50 - j50 and 20 + j40 ohm), with silent coils.
+- The noise at each band's carrier from the core alone behind five noiseless source impedances (about 0, 50 and 150 ohm, 50 - j50 and 20 + j40 ohm), with silent coils.
 - g2 and g3 of M1 and of the follower from single tones at -38, -34 and -30 dBm on the best-S21 code, reading the first three harmonics at the gate, ls, tank, fo and rf_out with the real loads.
 - The detector law at 40 and 100 mV peak from a stepped tone with test mode on, 40 ns a level as the tester dwells, and its rest level from the operating point. The filter time constant is the 63% rise time of the transistors' reading on the largest step, which includes the ring-up of the input and the tank, so the model's own reading, which rings up too, rises about 2 ns slower (model_tau_ns against tau_ns in the bench's log).
 

@@ -14,24 +14,25 @@ The second band is a mode of the same core. The band pin closes an 800 um NMOS s
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the application circuit, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the same run, the sign-off run in CI on commit a66ff1e. Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot.
+The datasheet (doc/datasheet.md) gives the pins, the application circuit of each band, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the sign-off run in CI on commit 5d3144d (`.ci/run` on a clean clone with ../shared beside it and an empty HOME). Its figures equal those of the CI run of e028208 to the last digit, dc_power_l2 being new. Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot. L1 is 1.57542 GHz with band low and the 17 nH Lg. L2 is 1.22760 GHz with band high and the 29 nH Lg, its rows (named with _l2) held to the L1 limits, with S11 and S22 over 1.2174 to 1.2378 GHz and the two tones at 1.2260 and 1.2280 GHz.
 
-| Row | Limit | tt | Worst corner | 8 mismatch samples at tt | Source |
-|---|---|---|---|---|---|
-| S21 at 1.57542 GHz after trim | at least 12 dB | 17.74 dB | 15.38 dB (slow_hot) | 17.2 to 18.7 dB | extracted |
-| NF at 1.57542 GHz, 290 K source | at most 4.0 dB | 1.67 dB | 2.39 dB (slow_hot) | 1.57 to 1.74 dB | extracted |
-| S11, 1.565 to 1.586 GHz | at most -8 dB | -21.6 dB | -11.9 dB (slow_hot) | -26.0 to -19.3 dB | extracted |
-| S22, 1.565 to 1.586 GHz | at most -8 dB | -12.7 dB | -10.2 dB (fast_cold) | -13.9 to -11.3 dB | extracted |
-| S21 peak from 1.57542 GHz, chosen code | at most 3% | 0.12% | 0.46% (fast_cold) | | extracted |
-| Chosen code against best-S21 code | at most 1 step | 0 | 0 (every corner) | 0 in every sample | extracted |
-| IIP3, tones at 1.574 and 1.576 GHz | at least -20 dBm | -14.46 dBm | -15.60 dBm (slow_cold) | | model |
-| DC power, test mode off | at most 12 mW | 5.69 mW | | | extracted |
-| Stability, least mu over 0.1 to 100 GHz | at least 1 | 1.048 | 1.042 (slow_hot, at 100 GHz) | | extracted |
-| Stability margin, least mu where S21 is above -20 dB | | 1.68 at 0.37 GHz | 1.42 at 0.32 GHz (fast_hot) | | extracted |
-| Start-up, current ratio after every ramp and the brown-out | 0.95 to 1.05 | 1.000 | 1.000 (every corner) | | extracted |
-| Model S21 against the transistors | at most 1 dB | 0.27 dB | 0.29 dB (slow_hot) | | model and extracted |
+| Row | Limit | L1 tt | L1 worst corner | L1 mismatch | L2 tt | L2 worst corner | L2 mismatch | Source |
+|---|---|---|---|---|---|---|---|---|
+| CW gain after trim (function) | at least 12 dB | 17.57 dB | 15.66 dB (slow_hot) | | 16.97 dB | 14.58 dB (slow_hot) | | extracted |
+| S21 after trim | at least 12 dB | 17.92 dB | 15.90 dB (slow_hot) | 16.7 to 18.8 dB | 17.18 dB | 14.73 dB (slow_hot) | 16.0 to 18.0 dB | extracted |
+| NF, 290 K source | at most 4.0 dB | 1.63 dB | 2.26 dB (slow_hot) | 1.54 to 1.75 dB | 1.64 dB | 2.24 dB (slow_hot) | 1.57 to 1.74 dB | extracted |
+| S11 over the band | at most -8 dB | -21.4 dB | -12.3 dB (fast_hot) | -21.7 to -19.2 dB | -22.1 dB | -11.1 dB (fast_hot) | -22.1 to -20.8 dB | extracted |
+| S22 over the band | at most -8 dB | -13.1 dB | -9.72 dB (fast_cold) | -15.7 to -11.8 dB | -11.4 dB | -9.26 dB (fast_cold) | -13.1 to -10.4 dB | extracted |
+| S21 peak from the carrier, chosen code | at most 3% | 0.33% | 1.63% (fast_cold) | | 0.31% | 0.99% (slow_cold) | | extracted |
+| Chosen code against best-S21 code | at most 1 step | 0 | 1 (fast_cold) | 0 in every sample | 0 | 0 (every corner) | 0 in every sample | extracted |
+| IIP3 | at least -20 dBm | -14.3 dBm | -15.9 dBm (slow_cold) | | -13.7 dBm | -14.8 dBm (slow_cold) | | model |
+| Model S21 against the transistors | at most 1 dB | 0.29 dB | 0.29 dB (slow_hot) | | 0.12 dB | 0.17 dB (slow_hot) | | model and extracted |
+| DC power, test mode off | at most 12 mW | 5.69 mW | | | see below | | | extracted |
+| Stability, least mu over 0.1 to 100 GHz, both bands | at least 1 | 1.070 | 1.049 (fast_cold, at 0.1 GHz) | | | | | extracted |
+| Stability margin, least mu where S21 is above -20 dB | | 1.64 at 0.35 GHz | 1.40 at 0.32 GHz (fast_hot) | | | | | extracted |
+| Start-up, current ratio after every ramp and the brown-out | 0.95 to 1.05 | 1.000 | 1.000 (every corner) | | | | | extracted |
 
-The least mu over the whole sweep falls on one of its edges at every corner, where mu tends to 1 for reasons that are not margins (the datasheet's Results section), so the margin is read where the amplifier has gain.
+The least mu falls on the sweep's lower edge at every corner, with band high, where mu tends to 1 for reasons that are not margins (the datasheet's Results section), so the margin is read where the amplifier has gain. The trim chose code 3 at tt in both bands, codes 1 at the slow corners and 4 or 5 at the fast ones, so a spare code remains at each end in both bands. At fast_cold in L1 it chose code 4 against a best-S21 code of 5, one step, within the row. With the L2 trim, S21 reads 16.66 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 16.99 dB at 1.246 GHz (GLONASS L2) at tt, and at least 14.04 and 14.80 dB over the corners (slow_hot), with no row on them.
 
 ![S21, S11, S22 and NF at tt](doc/plots/response_tt.png)
 
@@ -49,7 +50,7 @@ The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: l
 | bank | 115.6 x 200 um | Three columns. The L1 bank: seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them. bank_l2: its seven units in the same order beside them, each switch one 27 um finger returned to a common node on Metal4, which runs down to the two fixed MIMs and over the band switch (8 upright fingers of 100 um, source straps to the vss planes on both sides). The trim and band decoupling MIMs, each with a via stack to its own line at the right edge |
 | output | 76 x 200 um | M3 in 12 fingers of 10 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3. The buffer and the detector each sit in a tie ring |
 
-In the CI run of COMMIT, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 142 MOS fingers (90 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150. bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
+In the CI run of 5d3144d, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 142 MOS fingers (90 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150. bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
 
 The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. Every metal is then blocked over at least 99.8% of the core, the rest being Magic's clearance round the pins. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
 
@@ -57,29 +58,31 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 
 ## Run cost
 
-Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the detector settles in 40 ns a code, so the trim's eight transients are a third of their earlier length.
+Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the detector settles in 40 ns a code.
 
-- One rf run at tt on the extracted core took 2 min 8 s on an otherwise idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, commit a66ff1e), against 9.5 minutes before the redraw. The plan's budget is 3 minutes.
-- The whole CI run (`.ci/run` on a clean clone of commit a66ff1e, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs) took 7 min 59 s on 8 cores and 50.3 CPU minutes (user 49.5 and system 0.8, as `times` prints at the end of .ci/run), against the plan's 90 CPU minutes for one band. On a 2-core machine that is about 25 minutes. A second CI run, of commit 08d99e1, whose code is that of a66ff1e and whose figures were the same to the last digit, took 9 min 4 s and 58.4 CPU minutes, the rf runs 30.6 of them: the same work cost 16% more CPU time in the second run on this machine, which the budget still holds.
+- One rf run at tt on the extracted core took 3.4 CPU minutes with one other run beside it (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, commit e028208's drawing), and 3.9 minutes for rf_l2 with rf beside it. Before bank_l2 was drawn it took 2.1 minutes on an idle machine, against the plan's 3. The cause of the rise is not traced yet. bank_l2 adds 23 of the 142 fingers and 14 MIMs, which does not account for it.
+- The whole CI run (`.ci/run` on a clean clone of commit 5d3144d, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 32 min 6 s on 8 cores and 204.5 CPU minutes (user and system, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands. The budget is not met, and signoff/pending keeps it as an open item. The start-up bench and its fault cost more than before (28 CPU minutes against 9), since the transient now starts from zero node voltages.
 
 CPU minutes by bench in that run, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| isalna | rf | 13 | 23.7 |
-| isalna | model | 5 | 9.3 |
-| isalna | fault start_release_open (startup at every corner) | 5 | 4.7 |
-| isalna | startup | 5 | 4.2 |
-| isalna | fault sink_mirror_slip (twotone at every corner) | 5 | 3.2 |
-| isalna | twotone | 5 | 2.7 |
-| isalna | stab | 5 | 1.2 |
-| isalna | dc | 1 | 0.1 |
-| isalna_core | dc | 1 | 0.1 |
-| all | simulation | | 49.2 |
+| isalna | rf | 13 | 63.4 |
+| isalna | rf_l2 | 13 | 58.1 |
+| isalna | model | 5 | 23.7 |
+| isalna | startup | 5 | 14.7 |
+| isalna | fault start_release_open (startup) | 5 | 13.6 |
+| isalna | twotone | 5 | 9.2 |
+| isalna | fault sink_mirror_slip (twotone) | 5 | 8.4 |
+| isalna | stab | 5 | 5.2 |
+| isalna | fault band_common_short (rf) | 1 | 4.6 |
+| isalna | dc | 2 | 0.5 |
+| isalna_core | dc | 1 | 0.3 |
+| all | simulation | | 201.6 |
 
-The rest, about 1 CPU minute, is the installs, the tests, Magic, DRC, LVS and extraction. The rf bench is still half of the cost, each run being the eight trim transients of 40 ns at a 10 ps step, the CW-gain transient, the AC runs and the noise. The model bench no longer dominates (1.8 minutes a run, against 8 to 11 before), and stab takes 11 to 16 s a run at every corner. The 8.3 minutes that stab took at slow_cold on the earlier drawing were not traced to a cause before the redraw, and they do not recur on this one, slow_cold included.
+The rf and rf_l2 benches are 60% of the cost, each run being the eight trim transients of 40 ns at a 10 ps step, the CW-gain transient, the AC runs and the noise. With eight runs sharing the machine each took 4.5 to 5 CPU minutes.
 
-All three planted faults were caught in that run: the start-up that never releases failed the startup row at every corner, the starved follower sink failed the iip3 row on the model, and the slip in the bank order failed LVS. The sink fault is caught at fast_cold alone, at -20.19 dBm against the -20 dBm limit, since the other corners keep IIP3 above the limit with a third of the sink current.
+All four planted faults were caught in that run: the start-up that never releases failed the startup row, the starved follower sink failed the iip3 row on the model, the slip in the bank order failed LVS, and the second bank's common node tied to vss (tests/faults/band_common_short.patch, schematic and layout alike) failed function_tt at 6.2 dB. The sink fault is caught at fast_cold alone, at -20.13 dBm against the -20 dBm limit (`signoff sim ... twotone --corner fast_cold` on a patched copy of e028208), since the other corners keep IIP3 above the limit with a third of the sink current.
 
 ## Layout of the repository
 

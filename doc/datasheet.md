@@ -2,7 +2,7 @@
 
 isalna is a low-noise amplifier hard macro for the GNSS L1 band at 1.57542 GHz and, with its band pin high, the GPS L2 band at 1.22760 GHz, drawn in sg13_lv MOS devices of IHP SG13G2 for a 1.2 V supply. It takes a 50 ohm antenna feed through an external gate coil and drives 50 ohm from a source follower. A 3-bit capacitor bank trims the output tank, and a detector lets a production tester find the right code with a CW source and a voltmeter. The core is 271.6 um by 200 um.
 
-Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3 and the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner. Unless a row says otherwise, figures come from the sign-off run in CI on commit a66ff1e (`.ci/run` on a clean clone, which runs `signoff run` whole on signoff/isalna.toml and signoff/isalna_core.toml).
+Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3 and the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner. Unless a row says otherwise, figures come from the sign-off run in CI on commit e028208 (`.ci/run` on a clean clone, which runs `signoff run` whole on signoff/isalna.toml and signoff/isalna_core.toml). That run met every row and failed only on a planted fault that gave no value at one corner. The final CI run, on commit 5d3144d, ended SIGNOFF PASS on both configurations with the same figures to the last digit, and added dc_power_l2 (5.69 mW with band high at tt).
 
 ## Block diagram
 
@@ -68,23 +68,27 @@ Every row is judged at these five corners. The mismatch run draws 8 fixed-seed s
 
 The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en. It sets each code in turn, waits 40 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 320 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
 
-The dwell is five times a 6 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 18 to 28 ns of the tone's start, with a time constant of 2.8 to 4.3 ns (rf bench, extracted).
+The dwell is five times a 6 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 20 to 28 ns of the tone's start in either band, with a time constant of 1.4 to 2.9 ns (rf and rf_l2 benches, extracted).
 
-| Corner | Chosen code | Reading (mV) | Time constant (ns) | Settled to 1% (ns) | Ripple at f0 (mV) | Ripple at 2 f0 (mV) |
+| Corner | L1 chosen code | L1 time constant (ns) | L1 settled to 1% (ns) | L2 chosen code | L2 time constant (ns) | L2 settled to 1% (ns) |
 |---|---|---|---|---|---|---|
-| tt | 3 | 779.0 | 3.2 | 21.0 | 0.34 | 0.05 |
-| slow_cold | 1 | 760.8 | 3.8 | 25.4 | 0.24 | 0.03 |
-| slow_hot | 1 | 679.1 | 4.3 | 27.5 | 0.21 | 0.02 |
-| fast_cold | 5 | 866.5 | 2.8 | 18.3 | 0.56 | 0.11 |
-| fast_hot | 5 | 787.8 | 3.0 | 19.4 | 0.53 | 0.08 |
+| tt | 3 | 1.8 | 24.2 | 3 | 2.0 | 24.8 |
+| slow_cold | 1 | 2.1 | 27.2 | 1 | 2.4 | 27.5 |
+| slow_hot | 1 | 2.7 | 26.7 | 1 | 2.9 | 21.2 |
+| fast_cold | 4 | 1.4 | 19.6 | 5 | 1.7 | 19.9 |
+| fast_hot | 4 | 1.7 | 19.8 | 5 | 1.9 | 20.4 |
+
+The readings, their ripple at the carrier and at twice it, and the contrast of every corner and sample are in doc/trim-run.md.
 
 The detector passes the carrier itself to test_out, about 0.2 to 0.6 mV peak, so a reading over a part period would carry part of it. The mean over whole periods removes it, and the rf bench prints the ripple at the carrier and at twice it beside every reading.
 
-With test_en low the detector is switched off and test_out floats. In test mode the detector draws a further 72 uA at tt and up to 110 uA at fast_hot (`make currents`, extracted). The reading sits about 680 mV with no RF and rises about with the square of the tap amplitude: at tt by 10.7 mV at 24.7 mV peak, 63.4 mV at 61.4 mV and 242.7 mV at 126.2 mV (model bench, extracted).
+With test_en low the detector is switched off and test_out floats. In test mode the detector draws a further 72 uA at tt and up to 110 uA at fast_hot (`make currents`, extracted). The reading sits about 680 mV with no RF and rises about with the square of the tap amplitude: in the CI run of a66ff1e, before bank_l2, at tt by 10.7 mV at 24.7 mV peak, 63.4 mV at 61.4 mV and 242.7 mV at 126.2 mV (model bench, extracted).
 
-The trim run on the extracted transistors at every corner and in the mismatch samples is recorded in doc/trim-run.md (`make record`), with the chosen code, the best-S21 code, the eight readings and the contrast. The chosen code equals the best-S21 code in every corner and sample of that run.
+The trim run on the extracted transistors at every corner and in the mismatch samples is recorded in doc/trim-run.md (`make record`), with the chosen code, the best-S21 code, the eight readings and the contrast. The chosen code equals the best-S21 code in every corner and sample of that run but one, L1 at fast_cold, where it chose code 4 against 5, one step, which the trim_code row allows.
 
-![Detector reading against code](plots/readings.png)
+![Detector reading against code, L1](plots/readings.png)
+
+![Detector reading against code, L2](plots/readings_l2.png)
 
 ## Results
 
@@ -116,23 +120,23 @@ L1 is 1.57542 GHz with band low, and L2 is 1.22760 GHz with band high and the L2
 
 gain_agreement, detector_contrast, model_nf and model_detector are the project's own rows. gain_agreement holds the CW gain from the transient within 1 dB of S21 from AC. detector_contrast asks that the chosen code's reading stand at least 1 mV above the highest reading two or more codes away, at every corner and in every mismatch sample. model_nf and model_detector hold the model's NF and detector readings to the transistors at every corner.
 
-The trim chose code 3 at tt, code 1 at both slow corners and code 5 at both fast corners, each the best-S21 code, so a spare code remains at each end. It chose code 3 in all eight mismatch samples.
+The trim chose code 3 at tt in both bands, code 1 at both slow corners, and codes 4 (L1) and 5 (L2) at the fast corners, so a spare code remains at each end in both bands. It chose code 3 in all eight mismatch samples of both bands. dc_power_l2 holds the DC power with band high at tt to the same 12 mW (5.69 mW in the run of 5d3144d). The rows table above was written from the run of e028208, whose figures are the same, because doc/rows_table.py stops at dc_power_l2, whose figure signoff files under "tt band=1". On the L2 trim at tt, S21 reads 16.66 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 16.99 dB at 1.246 GHz (GLONASS L2), and at least 14.04 and 14.80 dB at the worst corner (slow_hot), with no row.
 
-Stability is the Edwards-Sinsky mu from 0.1 to 100 GHz, wider than the row's 10 GHz, over all eight codes with test mode off and on. Its least value falls on an edge of the sweep at every corner: 1.042 at 100 GHz at slow_hot, the lowest, and 1.050 at 0.1 GHz at fast_cold. Neither edge is a margin. Below about 0.5 GHz the DC-blocked ports turn lossless, and above about 10 GHz S21 falls under -40 dB and mu tends to 1 / |S22| as the output turns reactive. The margin is therefore read where the amplifier has gain, as the least mu where S21 is above -20 dB.
+Stability is the Edwards-Sinsky mu from 0.1 to 100 GHz, wider than the row's 10 GHz, over all eight codes with test mode off and on, in both bands. Its least value falls on the lower edge of the sweep at every corner, with band high, 1.049 at fast_cold the lowest. Neither edge is a margin. Below about 0.5 GHz the DC-blocked ports turn lossless, and above about 10 GHz S21 falls under -40 dB and mu tends to 1 / |S22| as the output turns reactive. The margin is therefore read where the amplifier has gain, as the least mu where S21 is above -20 dB.
 
-| Corner | Least mu, 0.1 to 100 GHz | Least mu where S21 is above -20 dB | Code and test mode there |
+| Corner | Least mu, 0.1 to 100 GHz | Least mu where S21 is above -20 dB | Code, test mode and band there |
 |---|---|---|---|
-| tt | 1.048 at 100 GHz | 1.68 at 0.37 GHz | 4, test mode on |
-| slow_cold | 1.045 at 100 GHz | 1.95 at 0.40 GHz | 6, test mode on |
-| slow_hot | 1.042 at 100 GHz | 2.14 at 0.43 GHz | 3, test mode on |
-| fast_cold | 1.050 at 0.1 GHz | 1.42 at 0.33 GHz | 7, test mode on |
-| fast_hot | 1.051 at 0.1 GHz | 1.42 at 0.32 GHz | 7, test mode on |
+| tt | 1.070 at 0.1 GHz | 1.64 at 0.35 GHz | 7, test mode on, band high |
+| slow_cold | 1.093 at 0.1 GHz | 1.90 at 0.38 GHz | 7, test mode on, band high |
+| slow_hot | 1.102 at 0.1 GHz | 2.05 at 0.40 GHz | 5, test mode on, band high |
+| fast_cold | 1.049 at 0.1 GHz | 1.41 at 0.32 GHz | 7, test mode on, band high |
+| fast_hot | 1.051 at 0.1 GHz | 1.40 at 0.32 GHz | 7, test mode on, band high |
 
-The start-up row compares the cascode current after supply ramps of 10 ns, 1 us, 100 us and 10 ms, and after a brown-out to 0.4 V for 30 us with a 2 ms recovery, with a run whose reference is forced on. Every case gave 1.000 at every corner.
+The start-up row (band low) compares the cascode current after supply ramps of 10 ns, 1 us, 100 us and 10 ms, and after a brown-out to 0.4 V for 30 us with a 2 ms recovery, with a run whose reference is forced on. Every case gave 1.000 at every corner. The transient starts from zero node voltages (doc/notes/startup-operating-point.md).
 
 ## Supply currents
 
-Branch currents at rest on code 3 with test mode off, from `make currents` (`signoff sim signoff/isalna.toml currents` at the five corners, extracted, on the layout of commit e919076, the same drawing as the CI run). The follower current is summed over the extracted M3 fingers, and the bias column is what remains of the vdd pin.
+Branch currents at rest on code 3 with test mode off, from `make currents` (`signoff sim signoff/isalna.toml currents` at the five corners, extracted, on the layout of commit e919076, before bank_l2). They were not rerun on the present core; bank_l2 draws leakage only, and the DC power at tt is the same 5.69 mW in the CI run named above. The follower current is summed over the extracted M3 fingers, and the bias column is what remains of the vdd pin.
 
 | Corner | Cascode (mA) | Follower (mA) | Bias (mA) | Total (mA) | Detector in test mode (uA) |
 |---|---|---|---|---|---|
@@ -146,17 +150,19 @@ The budget is 2 mA in the cascode, 2.5 mA in the buffer and 0.5 mA elsewhere, an
 
 ## Area
 
-signoff/isalna_core.toml reports 38,540 um² (192.7 um by 200 um) for the drawn core, with zero DRC errors in the kit's deck, an LVS match and the LEF view passed (same CI run). The extracted core holds 119 MOS fingers (75 NMOS, 44 PMOS, 8 dummies among them), 28 of them the RF fingers of M1, M2 and M3, and 37 MIM capacitors, counted in `signoff extract`'s netlist of the same drawing.
+signoff/isalna_core.toml reports 54,316 um² (271.6 um by 200 um) for the drawn core, with zero DRC errors in the kit's deck, an LVS match and the LEF view passed (same CI run). The extracted core holds 142 MOS fingers (90 NMOS, 52 PMOS), 28 of them the RF fingers of M1, M2 and M3, counted in the extracted netlist of the same drawing.
 
 ![Layout of isalna_core](plots/layout.png)
 
-From left to right: the input cell (Cin, Cex and the M1 and M2 array at the top, the bias with its decoupling below), the bank cell (the seven units under the tank band, the fixed part below them) and the output cell (the follower and Cout, the detector below them). Every N+ region lies within 16.2 um of a substrate tie (layout/check_lub.py, limit 20 um).
+From left to right: the input cell (Cin, Cex and the M1 and M2 array at the top, the bias with its decoupling below), the bank cell (the L1 units under the tank band with the fixed part below them, the bank_l2 units and fixed MIMs beside them, the band switch in eight upright fingers and the trim and band decoupling MIMs) and the output cell (the follower and Cout, the detector below them). Every N+ region lies within 16.2 um of a substrate tie (layout/check_lub.py, limit 20 um).
 
 ## Response on every code
 
-![S21, S11, S22 and NF on every code at tt](plots/codes_tt.png)
+![S21, S11, S22 and NF on every code at tt, L1](plots/codes_tt.png)
 
-The eight codes at tt, extracted, test mode off (`make plot`, bench codes, on commit cd82d9f). Code 3 peaks at f0, and each step moves the peak by about 2.5%.
+![S21, S11, S22 and NF on every code at tt, L2](plots/codes_l2_tt.png)
+
+The eight codes at tt, extracted, test mode off, band low and band high (`make plot`, benches codes and codes_l2, on the drawing of commit e028208). Code 3 peaks near the carrier in both bands, and each step moves the peak by about 2.5%.
 
 ## Model
 
@@ -183,17 +189,29 @@ The model bench (bench/model.py) fits every value at its own corner on the extra
 
 The bench then finds the best-S21 code on the transistors by AC, drives the model's trim pins to it and compares. The detector readings are compared at 25, 63 and 140 mV peak with the model driven to the transistors' tap amplitude, so the model's gain error is counted once, in model_s21. The twotone bench (bench/twotone.py) makes the same fit without the detector and noise, which a two-tone with test mode off does not use, and runs the model's coherent two-tone at 1.574 and 1.576 GHz, -35 dBm a tone.
 
-The model against the transistors at each corner, from the model and twotone benches of the same CI run. The detector ratio is the worst reading error at 25, 63 and 140 mV peak over its allowance, the larger of 10% and 2 mV.
+The model against the transistors at each corner, from the model and twotone benches of the same CI run, first at L1. The detector ratio is the worst reading error at 25, 63 and 140 mV peak over its allowance, the larger of 10% and 2 mV.
 
 | Corner | Best-S21 code | S21, extracted | S21, model | Model error | NF, extracted | NF, model | Detector ratio | Model IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 17.74 dB | 17.47 dB | -0.27 dB | 1.67 dB | 1.67 dB | 0.36 | -14.46 dBm |
-| slow_cold | 1 | 16.17 dB | 15.93 dB | -0.24 dB | 1.57 dB | 1.57 dB | 0.19 | -15.60 dBm |
-| slow_hot | 1 | 15.38 dB | 15.08 dB | -0.29 dB | 2.39 dB | 2.40 dB | 0.20 | -13.61 dBm |
-| fast_cold | 5 | 19.46 dB | 19.41 dB | -0.05 dB | 1.23 dB | 1.21 dB | 0.32 | -15.40 dBm |
-| fast_hot | 5 | 19.35 dB | 19.25 dB | -0.10 dB | 1.82 dB | 1.80 dB | 0.26 | -13.40 dBm |
+| tt | 3 | 17.92 dB | 17.64 dB | 0.28 dB | 1.63 dB | 1.64 dB | 0.35 | -14.35 dBm |
+| slow_cold | 1 | 16.65 dB | 16.41 dB | 0.24 dB | 1.48 dB | 1.49 dB | 0.27 | -15.88 dBm |
+| slow_hot | 1 | 15.90 dB | 15.61 dB | 0.29 dB | 2.26 dB | 2.27 dB | 0.17 | -13.82 dBm |
+| fast_cold | 5 | 19.38 dB | 19.22 dB | 0.16 dB | 1.24 dB | 1.23 dB | 0.33 | -14.83 dBm |
+| fast_hot | 4 | 19.40 dB | 19.28 dB | 0.12 dB | 1.84 dB | 1.82 dB | 0.25 | -13.54 dBm |
 
-The detector readings, as rises above the rest level, at the transistors' tap amplitude.
+The same at 1.2276 GHz with band high and the L2 board, on the best-S21 code at L2, with the two tones at 1.2260 and 1.2280 GHz.
+
+| Corner | Best-S21 code | S21, extracted | S21, model | Model error | NF, extracted | NF, model | Model IIP3 |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 17.18 dB | 17.06 dB | 0.12 dB | 1.64 dB | 1.64 dB | -13.67 dBm |
+| slow_cold | 1 | 15.65 dB | 15.51 dB | 0.14 dB | 1.46 dB | 1.46 dB | -14.81 dBm |
+| slow_hot | 1 | 14.73 dB | 14.56 dB | 0.17 dB | 2.24 dB | 2.24 dB | -12.72 dBm |
+| fast_cold | 5 | 18.73 dB | 18.71 dB | 0.02 dB | 1.28 dB | 1.27 dB | -14.31 dBm |
+| fast_hot | 5 | 18.49 dB | 18.50 dB | 0.01 dB | 1.90 dB | 1.88 dB | -13.11 dBm |
+
+With band high the tank's own conductance at f2 rises from 0.31 mS on code 0 to 0.86 mS on code 7 at tt, the band switch's loss growing with the capacitance through it, against 4.28 mS for Ld (model bench, extracted). The model's bank reads within 2% of that on every code.
+
+The detector readings, as rises above the rest level, at the transistors' tap amplitude, from the CI run of a66ff1e, before bank_l2 (not re-tabled for the present core, whose model_detector row is in the rows table).
 
 | Corner | Rise at 25 mV, extracted / model | at 63 mV | at 140 mV |
 |---|---|---|---|
@@ -207,9 +225,9 @@ At slow_cold the transistors compress, and the level sized for 140 mV reaches 11
 
 ![Model two-tone spectrum at tt](plots/twotone_tt.png)
 
-The transistors' own two-tone, at the same tones and level on the same code (`make twotone-transistor`, extracted, outside CI, on commit cd82d9f, the same core and benches as the CI run), gave -14.60 dBm at tt and -15.53 dBm at slow_cold. The model reads -14.46 dBm and -15.60 dBm there, 0.14 dB above and 0.07 dB below the transistors.
+The transistors' own two-tone was last run on the drawing before bank_l2 (`make twotone-transistor`, extracted, outside CI, commit cd82d9f) and gave -14.60 dBm at tt and -15.53 dBm at slow_cold, then within 0.14 dB of the model. It was not rerun on the present core. On the schematic with bank_l2 the model read 0.52 dB (tt) and 0.76 dB (slow_cold) below the transistors at L1, and 0.71 and 1.14 dB below at L2, because its nonlinear terms are fitted at f1 alone. The model's IIP3 is therefore conservative in both bands.
 
-The fitted values at tt, from the same run:
+The fitted values at tt, from the CI run of the drawing before bank_l2 (commit a66ff1e). They were not re-tabled for the present core, whose fit the model bench prints in its log at every corner:
 
 | Quantity | Name | Value at tt |
 |---|---|---|
@@ -249,10 +267,10 @@ The fitted values at tt, from the same run:
 
 | Plot | Generator | Run |
 |---|---|---|
-| plots/codes_tt.png | doc/plots/codes.py | `make plot`, bench codes at tt, commit cd82d9f |
-| plots/readings.png | doc/plots/readings.py | `make record` from the CI run named above |
-| plots/response_tt.png | doc/plots/response.py | `make record` from the CI run named above (bench rf at tt) |
-| plots/twotone_tt.png | doc/plots/twotone.py | `make record` from the CI run named above (bench twotone at tt) |
+| plots/codes_tt.png, plots/codes_l2_tt.png | doc/plots/codes.py | `make plot`, benches codes and codes_l2 at tt, drawing of commit e028208 |
+| plots/readings.png, plots/readings_l2.png | doc/plots/readings.py | `make record` from the CI run named above |
+| plots/response_tt.png, plots/response_l2_tt.png | doc/plots/response.py | `make record` from the CI run named above (benches rf and rf_l2 at tt) |
+| plots/twotone_tt.png, plots/twotone_l2_tt.png | doc/plots/twotone.py | `make record` from the CI run named above (bench twotone at tt) |
 | plots/layout.png | doc/plots/layout.py | `make plot`, from build/gds/isalna_core.gds |
 
 The rows table above is written by doc/rows_table.py and the trim record by doc/trim_run.py, both by `make record` from the CI run named above.

@@ -11,6 +11,28 @@ set ::bank_switch_y 2.0
 set ::bank_centre_x 18.47       ;# switch, unit MIM and tank spine centre
 set ::bank_l2_switch_y 3.0      ;# bank_l2 unit switch, raised to make room for its common strip
 
+# Pull-up and its well column, one unit pitch high, shared by the units of both banks.
+# The pull-up's drain rises on metal2 to the switched node at sw_top.
+proc draw_unit_pullup {pullup_x pullup_y sw_top well_bottom well_top} {
+    # PULL-UP
+    # Its end contacts sit close to the gate strips, so each leaves along the device axis first.
+    rect m1 [expr {$pullup_x + 0.38}] [expr {$pullup_y - 0.05}] [expr {$pullup_x + 0.54}] [expr {$pullup_y + 0.4}]
+    rect m1 [expr {$pullup_x + 0.16}] [expr {$pullup_y - 0.75}] [expr {$pullup_x + 0.76}] [expr {$pullup_y - 0.05}]
+    rect m2 [expr {$pullup_x + 0.16}] [expr {$pullup_y - 0.75}] [expr {$pullup_x + 0.76}] $sw_top
+    rect via1 [expr {$pullup_x + 0.2}] [expr {$pullup_y - 0.7}] [expr {$pullup_x + 0.72}] [expr {$pullup_y - 0.1}]
+    rect m1 [expr {$pullup_x + 0.38}] [expr {$pullup_y + 10.96}] [expr {$pullup_x + 0.54}] [expr {$pullup_y + 11.41}]
+    rect m1 [expr {$pullup_x + 0.16}] [expr {$pullup_y + 11.41}] [expr {$pullup_x + 1.9}] [expr {$pullup_y + 12.11}]
+
+    # WELL COLUMN
+    # Drawn one pitch high from the pull-up's foot, so the units stack into one well and one vdd trunk.
+    rect nwell $pullup_x $well_bottom [expr {$pullup_x + 2.15}] $well_top
+    rect m1 [expr {$pullup_x + 1.3}] $well_bottom [expr {$pullup_x + 1.9}] $well_top
+    rect nsd [expr {$pullup_x + 1.3}] [expr {$well_bottom + 0.3}] [expr {$pullup_x + 1.9}] [expr {$well_top - 0.3}]
+    rect nsc [expr {$pullup_x + 1.4}] [expr {$well_bottom + 0.5}] [expr {$pullup_x + 1.8}] [expr {$well_top - 0.5}]
+    rect m3 [expr {$pullup_x + 1.0}] $well_bottom [expr {$pullup_x + 2.15}] $well_top
+    rect {via1 via2} [expr {$pullup_x + 1.35}] [expr {$well_bottom + 0.3}] [expr {$pullup_x + 1.85}] [expr {$well_top - 0.3}]
+}
+
 proc draw_bank_unit {{cell isalna_bank_unit}} {
     global bank_pitch bank_switch_x bank_switch_y bank_centre_x
     load $cell
@@ -62,23 +84,7 @@ proc draw_bank_unit {{cell isalna_bank_unit}} {
     # The pull-up gate takes trim through the switch's poly from the far end; it draws no current.
     rect m1 [expr {$switch_x + 27.51}] [expr {$switch_y + 0.97}] [expr {$pullup_x + 0.235}] [expr {$switch_y + 1.17}]
 
-    # PULL-UP
-    # Its end contacts sit close to the gate strips, so each leaves along the device axis first.
-    rect m1 [expr {$pullup_x + 0.38}] [expr {$pullup_y - 0.05}] [expr {$pullup_x + 0.54}] [expr {$pullup_y + 0.4}]
-    rect m1 [expr {$pullup_x + 0.16}] [expr {$pullup_y - 0.75}] [expr {$pullup_x + 0.76}] [expr {$pullup_y - 0.05}]
-    rect m2 [expr {$pullup_x + 0.16}] [expr {$pullup_y - 0.75}] [expr {$pullup_x + 0.76}] [expr {$switch_y + 1.22}]
-    rect via1 [expr {$pullup_x + 0.2}] [expr {$pullup_y - 0.7}] [expr {$pullup_x + 0.72}] [expr {$pullup_y - 0.1}]
-    rect m1 [expr {$pullup_x + 0.38}] [expr {$pullup_y + 10.96}] [expr {$pullup_x + 0.54}] [expr {$pullup_y + 11.41}]
-    rect m1 [expr {$pullup_x + 0.16}] [expr {$pullup_y + 11.41}] [expr {$pullup_x + 1.9}] [expr {$pullup_y + 12.11}]
-
-    # WELL COLUMN
-    # Drawn one pitch high from the pull-up's foot, so the units stack into one well and one vdd trunk.
-    rect nwell $pullup_x $well_bottom [expr {$pullup_x + 2.15}] $well_top
-    rect m1 [expr {$pullup_x + 1.3}] $well_bottom [expr {$pullup_x + 1.9}] $well_top
-    rect nsd [expr {$pullup_x + 1.3}] [expr {$well_bottom + 0.3}] [expr {$pullup_x + 1.9}] [expr {$well_top - 0.3}]
-    rect nsc [expr {$pullup_x + 1.4}] [expr {$well_bottom + 0.5}] [expr {$pullup_x + 1.8}] [expr {$well_top - 0.5}]
-    rect m3 [expr {$pullup_x + 1.0}] $well_bottom [expr {$pullup_x + 2.15}] $well_top
-    rect {via1 via2} [expr {$pullup_x + 1.35}] [expr {$well_bottom + 0.3}] [expr {$pullup_x + 1.85}] [expr {$well_top - 0.3}]
+    draw_unit_pullup $pullup_x $pullup_y [expr {$switch_y + 1.22}] $well_bottom $well_top
 
     # TANK
     rect via6 [expr {$centre - 5.45}] 1.15 [expr {$centre + 5.45}] 12.05
@@ -150,21 +156,7 @@ proc draw_bank_l2_unit {{cell isalna_bank_l2_unit}} {
     rect m1 [expr {$switch_x + 27.51}] [expr {$switch_y + 0.275}] [expr {$switch_x + 27.71}] [expr {$switch_y + 1.17}]
     rect m1 [expr {$switch_x + 27.51}] [expr {$switch_y + 0.97}] [expr {$pullup_x + 0.235}] [expr {$switch_y + 1.17}]
 
-    # PULL-UP
-    rect m1 [expr {$pullup_x + 0.38}] [expr {$pullup_y - 0.05}] [expr {$pullup_x + 0.54}] [expr {$pullup_y + 0.4}]
-    rect m1 [expr {$pullup_x + 0.16}] [expr {$pullup_y - 0.75}] [expr {$pullup_x + 0.76}] [expr {$pullup_y - 0.05}]
-    rect m2 [expr {$pullup_x + 0.16}] [expr {$pullup_y - 0.75}] [expr {$pullup_x + 0.76}] $y2
-    rect via1 [expr {$pullup_x + 0.2}] [expr {$pullup_y - 0.7}] [expr {$pullup_x + 0.72}] [expr {$pullup_y - 0.1}]
-    rect m1 [expr {$pullup_x + 0.38}] [expr {$pullup_y + 10.96}] [expr {$pullup_x + 0.54}] [expr {$pullup_y + 11.41}]
-    rect m1 [expr {$pullup_x + 0.16}] [expr {$pullup_y + 11.41}] [expr {$pullup_x + 1.9}] [expr {$pullup_y + 12.11}]
-
-    # WELL COLUMN
-    rect nwell $pullup_x $well_bottom [expr {$pullup_x + 2.15}] $well_top
-    rect m1 [expr {$pullup_x + 1.3}] $well_bottom [expr {$pullup_x + 1.9}] $well_top
-    rect nsd [expr {$pullup_x + 1.3}] [expr {$well_bottom + 0.3}] [expr {$pullup_x + 1.9}] [expr {$well_top - 0.3}]
-    rect nsc [expr {$pullup_x + 1.4}] [expr {$well_bottom + 0.5}] [expr {$pullup_x + 1.8}] [expr {$well_top - 0.5}]
-    rect m3 [expr {$pullup_x + 1.0}] $well_bottom [expr {$pullup_x + 2.15}] $well_top
-    rect {via1 via2} [expr {$pullup_x + 1.35}] [expr {$well_bottom + 0.3}] [expr {$pullup_x + 1.85}] [expr {$well_top - 0.3}]
+    draw_unit_pullup $pullup_x $pullup_y $y2 $well_bottom $well_top
 
     # TANK
     set inner [expr {$plate / 2 - 0.8}]

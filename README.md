@@ -125,4 +125,4 @@ Every target that runs Python installs requirements.txt first where an import fa
 
 signoff/pending holds the 'tool:' row for LU.b and the run-cost budget, which the CI run of 5d3144d missed (204.5 CPU minutes against 150).
 
-`make record` stops at dc_power_l2, because doc/rows_table.py does not yet read a figure that signoff files under an `at` condition ("tt band=1"), so the datasheet's rows table was written from the run of e028208, whose figures are the same. layout/bank.tcl draws the pull-up and well column of the L1 and L2 units with the same lines, which one procedure could hold.
+`make record` stops at dc_power_l2, because doc/rows_table.py does not yet read a figure that signoff files under an `at` condition ("tt band=1"), so the datasheet's rows table was written from the run of e028208, whose figures are the same.

@@ -3,7 +3,6 @@ isalna start-up bench, supply ramps against a forced-on reference
 
 * ONE MACRO ON ITS BOARD
 * Ports terminated, code 3, test mode off, cascode current sensed in the Ls return.
-.subckt board supply
 r1 p1 0 50
 xlg p1 rf_in coil_lg
 r2 rf_out 0 50
@@ -17,52 +16,71 @@ rband 0 band 1k
 rtest 0 test_en 1k
 rmeter test_out 0 10meg
 xdut supply 0 rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out isalna_core
-.ends board
 
-* SUPPLY RAMPS FROM 0 V
-* The 10 ns ramp is the brown-out board's first edge, read before the brown-out.
-vramp supply_ramp 0 pwl(0 0 1u {vdd})
-xramp supply_ramp board
-vslow supply_slow 0 pwl(0 0 100u {vdd})
-xslow supply_slow board
-vcreep supply_creep 0 pwl(0 0 10m {vdd})
-xcreep supply_creep board
-
-* BROWN-OUT
-* Up in 10 ns, down to 0.4 V for 30 us from 1 ms, back up over 2 ms.
-vbrown supply_brown 0 pwl(0 0 10n {vdd} 1m {vdd} 1.001m 0.4 1.031m 0.4 3.031m {vdd})
-xbrown supply_brown board
-
-* FORCED-ON REFERENCE
-* The transient starts from zero node voltages (uic): with a start-up node left floating, as in
-* the planted release fault, ngspice found no operating point at slow_cold. The DC supply then
-* steps from 0 V, and a 50 uA pull on the mirror gate during the first 10 ns forces the loop on. The source is the testbench's and reaches the loop by its node name in the
+* SUPPLY
+* One board, run once for each supply. The five supplies are in series and only the run's own is
+* non-zero, so every run starts from the dead circuit (all supplies at 0 V), whose operating point
+* ngspice finds with a start-up node left floating too (the planted release fault). A supply at
+* zero still marks its corners as breakpoints, which costs a few time points.
+.param run=0
+* run 0, forced-on reference: up in 10 ns, and a 50 uA pull on the mirror gate from 10 to 20 ns
+* forces the loop on. The source is the testbench's and reaches the loop by its node name in the
 * extracted netlist.
-vforced supply_forced 0 {vdd}
-xforced supply_forced board
-ikick xforced.xdut.xbias_pgate 0 pulse(0 50u 0 1n 1n 10n 1)
+vforced s1 0 pwl(0 0 10n {vdd*(run==0)})
+ikick xdut.xbias_pgate 0 pulse(0 {50u*(run==0)} 10n 1n 1n 10n 1)
+* run 1, up in 10 ns (read at 0.99 ms), then a brown-out to 0.4 V for 30 us from 1 ms, back up over 2 ms
+vbrown s2 s1 pwl(0 0 10n {vdd*(run==1)} 1m {vdd*(run==1)} 1.001m {0.4*(run==1)} 1.031m {0.4*(run==1)} 3.031m {vdd*(run==1)})
+* runs 2 to 4, ramps over 1 us, 100 us and 10 ms
+vramp s3 s2 pwl(0 0 1u {vdd*(run==2)})
+vslow s4 s3 pwl(0 0 100u {vdd*(run==3)})
+vcreep supply s4 pwl(0 0 10m {vdd*(run==4)})
 
 .control
 set num_threads=1
-save i(v.xramp.vcascode) i(v.xslow.vcascode) i(v.xcreep.vcascode) i(v.xbrown.vcascode) i(v.xforced.vcascode)
-tran 10n 10.4m 0 10u uic
-meas tran forced find i(v.xforced.vcascode) at=10.39m
-let cascode_ma = forced*1e3
+save i(vcascode)
+* Every run is read at 10.39 ms, as when the five boards ran side by side, the brown-out run at 0.99 ms
+* too. Each reading is kept in a variable, since each run makes a plot of its own.
+tran 10n 10.4m 0 10u
+meas tran forced find i(vcascode) at=10.39m
+set forced = $&forced
+let cascode_ma = $forced*1e3
 echo "i_cascode_forced_ma = $&cascode_ma"
-meas tran fast find i(v.xbrown.vcascode) at=0.99m
-let ratio_fast = fast/forced
+
+alterparam run=1
+reset
+tran 10n 10.4m 0 10u
+meas tran fast find i(vcascode) at=0.99m
+meas tran brown find i(vcascode) at=10.39m
+set fast = $&fast
+set brown = $&brown
+
+alterparam run=2
+reset
+tran 10n 10.4m 0 10u
+meas tran ramp find i(vcascode) at=10.39m
+set ramp = $&ramp
+
+alterparam run=3
+reset
+tran 10n 10.4m 0 10u
+meas tran slow find i(vcascode) at=10.39m
+set slow = $&slow
+
+alterparam run=4
+reset
+tran 10n 10.4m 0 10u
+meas tran creep find i(vcascode) at=10.39m
+set creep = $&creep
+
+let ratio_fast = $fast/$forced
+let ratio_ramp = $ramp/$forced
+let ratio_slow = $slow/$forced
+let ratio_creep = $creep/$forced
+let ratio_brown = $brown/$forced
 echo "current_ratio_fast = $&ratio_fast"
-meas tran ramp find i(v.xramp.vcascode) at=10.39m
-let ratio_ramp = ramp/forced
 echo "current_ratio_ramp = $&ratio_ramp"
-meas tran slow find i(v.xslow.vcascode) at=10.39m
-let ratio_slow = slow/forced
 echo "current_ratio_slow = $&ratio_slow"
-meas tran creep find i(v.xcreep.vcascode) at=10.39m
-let ratio_creep = creep/forced
 echo "current_ratio_creep = $&ratio_creep"
-meas tran brown find i(v.xbrown.vcascode) at=10.39m
-let ratio_brown = brown/forced
 echo "current_ratio_brown = $&ratio_brown"
 
 * The row takes the ratio furthest from 1.

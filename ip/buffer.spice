@@ -4,9 +4,11 @@
 
 * FOLLOWER
 * The gate sits on the tank at vdd, so the source settles near vdd - Vgs3 and leaves M4 its headroom.
-* Twelve fingers of 10 um: the extracted RF model is simulated finger by finger, and the drawn drain takes both ends.
-xm3 vdd tank fo vss sg13_lv_nmos w=120u l=0.13u ng=12 rfmode=1
-+ as=22.8p ad=25.8p ps=124.6u pd=145.2u              ; gm3 + gmb3 near 28 mS at 2.45 mA, Zout about 36 ohm
+* Six fingers of 20 um: the extracted RF model is simulated finger by finger, each costing about
+* three plain ones, and the gate resistance this adds (about 15 ohm) sits in series with a
+* bootstrapped gate. The drawn drain takes both ends.
+xm3 vdd tank fo vss sg13_lv_nmos w=120u l=0.13u ng=6 rfmode=1
++ as=22.8p ad=28.8p ps=122.3u pd=122.1u              ; gm3 + gmb3 near 28 mS at 2.45 mA, Zout about 36 ohm
 
 * CURRENT SINK
 xm4 fo vg4 vss vss sg13_lv_nmos w=72u l=0.3u ng=4

@@ -104,10 +104,10 @@ proc draw_output {} {
     # BUFFER
     # follower at the end of the tank band, drain bar up to vdd
     set cx 13.5
-    set cy 175.0
-    set bar [output_strapped xm3 12 10 0.13 $cx $cy 4]
+    set cy 177.8
+    set bar [output_strapped xm3 6 20 0.13 $cx $cy 4]
     rect metal3 $bar $cy [expr {$bar + 2}] $height
-    rect metal2 5 173 10.0 177
+    rect metal2 5 173 11.4 177
     stack 2 7 5 173 9 177
     rect metal7 0 170 9 180
     rect metal6 [expr {$cx - 2.76}] 160 [expr {$cx + 2.76}] 179.5

@@ -2,10 +2,37 @@
 
 The CI run of 5d3144d took 204.5 CPU minutes (32 min 6 s on 8 cores) against the plan's 150 for both bands. rf and rf_l2 took 121.5 of them, 4.5 to 5 CPU minutes a run with eight runs sharing the machine. Before bank_l2 was drawn the rf run took 1.8 CPU minutes in CI and 2.1 minutes on an idle machine.
 
-## What was measured
-- One rf run at tt on the drawn core with one other run beside it took 3.4 to 3.9 CPU minutes (`signoff sim signoff/isalna.toml rf rf_l2 --corner tt`, scratch copies of e028208's tree), so about half the rise is the core and half the sharing of the machine.
-- The extracted netlist holds 142 MOS fingers, 51 MIMs and 268 wiring capacitors. bank_l2 adds 23 fingers and 14 MIMs, about 20% of the devices, which does not account for a near doubling.
-- The start-up bench and its fault went from 9 to 28 CPU minutes when the transient began to start from zero node voltages (doc/notes/startup-operating-point.md).
+## Cause
+- The machine. The rf bench of a66ff1e (the L1 core before bank_l2, 2.1 CPU minutes on an idle machine when it was committed) took 3.1 CPU minutes at tt on this session's idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1`, a clone of a66ff1e). The same work costs about 1.5 times the CPU time it did then, so most of the rise is not in the design.
+- bank_l2. On the same idle machine the rf run of 5d3144d's drawing took 3.8 CPU minutes, 1.2 times a66ff1e's. bank_l2 added 23 plain fingers.
+- Where the rf run goes. Timed analysis by analysis (a scratch copy of the session code that prints ngspice's rusage after each one): the nine transients (eight trim codes and the CW gain, 40 ns each at the 10 ps step) took 92% of the run, about 22 s each, at 4060 time points and three Newton iterations a point. The AC runs, the noise and the eight single-point AC runs took the rest. In a 20 ns transient of the extracted deck, 75% of the time was the device load and 17% the matrix factor. reltol 1e-3 or 3e-4 in place of 1e-4 left the iterations and the time within 3%, so the options are not a lever.
+- The RF fingers. The 28 fingers in the kit's RF form (M1, M2 and M3) added 1120 of the deck's 1768 circuit equations, 40 a finger, and the same transient with them in the plain form took 31% less time. Each RF finger cost about 1.8 plain ones in the load, and its equations made the factor 6 times dearer.
+- Start-up. The start-up bench took 150 s at tt, its transient starting from zero node voltages (`uic`, commit 9f37c76). The same five-board deck with the forced board's supply ramped in 10 ns and no `uic` took 109 s. The five boards in one deck, each a whole core, made one circuit of 8766 equations, and each board's fast edges set the step of all five.
 
-## Not done yet
-No attempt at a fix has been recorded. The next step is to time the rf bench's parts on the drawn core (the eight trim transients, the CW transient, the AC runs and the noise), and to look at the transient's step count with the band switch's common node floating behind its pull-up.
+## Attempt 1: start-up bench, one board a run
+The deck now holds one board and runs it five times (the forced-on reference, the 10 ns edge with the brown-out, and the 1 us, 100 us and 10 ms ramps), with the supply of each run in series with the others at zero. Every run starts from the dead circuit, whose operating point ngspice finds with the release fault's floating node too, so `uic` is gone, and every current is read at the instant it was read before. At tt and slow_cold, on the fault-free core and with start_release_open, every ratio agreed with the five-board deck to five digits (1.000 and 1.000; 1.41567 and 1.05966 in the fault), and the run took 50 and 54 s against 150 (`signoff sim signoff/isalna.toml startup` on scratch copies of 7f6451d, extracted).
+
+## Attempt 2: M3 in six fingers of 20 um
+M3 went from 12 fingers of 10 um to 6 of 20 um, in the same place in the output cell. The added gate resistance, about 15 ohm, sits in series with a bootstrapped gate, a conductance of about 20 uS across the tank against Ld's 4.3 mS. At tt on the extracted core S21 rose 0.1 dB, NF by 0.006 dB, S22 went from -13.10 to -12.86 dB, and the rf run took 205 CPU seconds with four other runs on the machine, against 227 s for 7f6451d's drawing on an idle machine.
+
+## Attempt 3: M1 and M2 in four fingers of 24 um
+On the schematic at tt, M1 and M2 in 4 fingers of 24 um (same width, same drain sharing) gave 0.7 dB more S21 and 0.04 dB less NF than 8 of 12 um, and S11 1 dB higher, since the fewer finger ends give less gate fringe capacitance. M2 alone in 4 fingers moved nothing by more than 0.1 dB. The array was redrawn as two units of M1 M2 M2 M1 fingers, 24 um tall, with the replica pair kept at 12 um and at its old place at the row's end, and the tank strips meet above the array on metal3 and reach the tank bus on TopMetal2 over it. DRC and LVS passed after two fixes: TopMetal1 of the new tank stack was under its 1.64 um width, and the replica's dummy gate lost its tie to the taller ring, so its tie now runs up to the ring.
+
+With attempts 2 and 3 the extracted core holds 128 fingers, 14 of them RF. On the extracted core with four other runs on the machine (`signoff sim signoff/isalna.toml BENCH --corner CORNER --samples 0 -j 1`, scratch copy of 7f6451d with the three changes):
+
+| Figure | 5d3144d's CI run | This drawing |
+|---|---|---|
+| rf at tt, CPU seconds | 301 (CI), 227 (idle) | 168 |
+| model at tt, CPU seconds | 241 (idle) | 173 |
+| stab at tt, CPU seconds | 69 (CI) | 41 |
+| S21 at tt, L1 / L2 | 17.92 / 17.18 dB | 18.67 / 17.95 dB |
+| NF at tt, L1 / L2 | 1.63 / 1.64 dB | 1.67 / 1.67 dB |
+| S11, worst of fast_cold and fast_hot, L1 / L2 | -12.25 / -11.06 dB | -11.40 / -10.39 dB |
+| S22, worst of fast_cold and fast_hot, L1 / L2 | -9.72 / -9.26 dB | -9.58 / -9.13 dB |
+| mu_min at tt | 1.070 | 1.069 |
+| iip3 (model), worst corner, L1 / L2 | -15.9 / -14.8 dBm | -17.3 / -16.2 dBm |
+
+Every row stays met. S11 at L2 keeps 0.39 dB to the -10 dB stretch row at fast_hot (0.67 dB before), and IIP3 falls with the higher gain, 2.7 dB above the limit at slow_cold. With the lower IIP3 the planted sink_mirror_slip fault now fails iip3 at slow_cold (-21.1 dBm) and fast_cold (-20.4 dBm), and iip3_l2 at slow_cold (-20.4 dBm), on a patched copy of the same tree.
+
+## Result
+The CI run of the commit with the three attempts is recorded in the README (Run cost) with its CPU minutes by bench.

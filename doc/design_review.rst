@@ -70,7 +70,7 @@ The plan of isalna was reviewed before any design work by readers who had only t
    * - F10
      - signoff simulates an extracted RF transistor finger by finger with rfmode=1 on every device of its gate net, and one rfmode finger costs about three plain ones. Drawn in 2 to 4 um fingers, M1, M2 and M3 would make the extracted rf run 5 to 11 times longer and push CI past 30 minutes.
      - high
-     - rfmode=1 on M1, M2 and M3 only. M1 and M2 are 8 fingers of 12 um and M3 12 fingers of 10 um, gates contacted at both ends. Faults aim at startup and LVS, never at rf.
+     - rfmode=1 on M1, M2 and M3 only. M1 and M2 are 8 fingers of 12 um and M3 6 fingers of 20 um (12 of 10 um until the second band's run cost, doc/notes/run-cost-l2.md), gates contacted at both ends. Faults aim at startup and LVS, never at rf.
      - The lna and the output cell were each timed extracted before the floorplan was fixed (doc/notes/rf-fingers.md, doc/notes/follower-fingers.md). The README records the extracted rf run and the whole CI run.
    * - F11
      - A model whose third-order terms come from DC sweeps misses the tank and the 50 ohm load, so a fault that halves M4's current moves the transistors' IIP3 and not the model's.

@@ -25,6 +25,11 @@ def rows(config):
     return listed
 
 
+def place(where):
+    """The corner or sample of a value's place, without the settings of a row's at table: 'tt band=1' is tt."""
+    return " ".join(word for word in where.split() if "=" not in word)
+
+
 def values(folder):
     """Values by row and place, and the netlists that each row was measured on."""
     path = Path(folder) / "spec" / "values.csv"
@@ -32,7 +37,7 @@ def values(folder):
     with path.open() as stream:
         for line in csv.DictReader(stream):
             try:
-                table.setdefault(line["row"], {})[line["where"]] = float(line["value"])
+                table.setdefault(line["row"], {})[place(line["where"])] = float(line["value"])
                 netlists.setdefault(line["row"], set()).add(line["netlist"])
             except (KeyError, TypeError, ValueError):
                 raise ValueError(f"{path}: unreadable line {line}") from None

@@ -11,13 +11,13 @@ xrg g vg1 vss rppd w=0.5u l=19u b=0                   ; 10 kohm, adds under 0.1 
 
 * INPUT DEVICE
 * Cex sets Ct = Cgs + Cex near 0.6 pF, so a small M1 meets Rin = gm1 Ls / Ct = 50 ohm and the noise match together.
-xm1 d1 g ls vss sg13_lv_nmos w=96u l=0.13u ng=4 rfmode=1
-+ as=18.24p ad=18.24p ps=97.52u pd=97.52u            ; 2.0 mA at gm/Id near 10, four 24 um fingers keep the extracted RF model cheap
+xm1 d1 g ls vss sg13_lv_nmos w=96u l=0.13u ng=8 rfmode=1
++ as=18.24p ad=18.24p ps=99.04u pd=99.04u            ; 2.0 mA at gm/Id near 10, eight 12 um fingers keep the extracted RF model cheap
 xcex g ls cap_cmim w=19.5u l=19.5u                    ; 0.57 pF, dominates Ct so the input tracks the MIM corner
 
 * CASCODE
-xm2 tank vcas d1 vss sg13_lv_nmos w=96u l=0.13u ng=4 rfmode=1
-+ as=18.24p ad=18.24p ps=97.52u pd=97.52u            ; same fingers as M1, shares its drain diffusion in layout
+xm2 tank vcas d1 vss sg13_lv_nmos w=96u l=0.13u ng=8 rfmode=1
++ as=18.24p ad=18.24p ps=99.04u pd=99.04u            ; same fingers as M1, shares its drain diffusion in layout
 xrcas vdd vcas vss rppd w=0.5u l=3.8u b=0             ; 2 kohm, with the MIM below filters supply noise off the cascode gate
 xccas vcas vss cap_cmim w=25u l=25u                   ; 0.94 pF
 

@@ -68,35 +68,31 @@ proc draw_input {} {
     # M1 and M2 share the d1 strips; the replica pair sits at the right end of the same row.
     # Gate roles: lower (row 1, next to the diffusion), upper (row 2), dummy (to the ring),
     # shorted (to the outer strip, so that LVS drops it).
-    set finger 24.0                         ;# four fingers a device keep the extracted RF model cheap
-    set replica_finger 12.0                 ;# one M1 finger in eight, as in the bias block
-    set units 2                             ;# each unit is two M1 and two M2 fingers
+    set finger 12.0                         ;# eight fingers a device keep the extracted RF model cheap
     set pitch 0.51                          ;# the generator's pitch at 0.13 um
     set yb 158.0
     set yt [expr {$yb + $finger}]
-    set main_x [expr {50.0 + (4 - $units) * 4 * $pitch}]     ;# the replica, the links and the trunk stay where four units put them
+    set main_x 50.0
     set main_gates {shorted}
     set main_strips {ls}
-    for {set unit 0} {$unit < $units} {incr unit} {
+    for {set unit 0} {$unit < 4} {incr unit} {
         lappend main_gates lower upper upper lower
         lappend main_strips ls d1 tank d1
     }
     lappend main_strips ls
     set main_strip0 [expr {$main_x + 0.15}]
-    set main_end [expr {$main_strip0 + (4 * $units + 1) * $pitch}]
+    set main_end [expr {$main_strip0 + 17 * $pitch}]
     set g_link [expr {$main_strip0 - 0.61}]                          ;# M1 gate rows meet here
     set gap_link [expr {$main_end + 0.75}]                            ;# M2 gate rows, vcas
     set replica_x [expr {$gap_link + 0.5}]
     set supply_link [expr {$replica_x + 0.15 + 3 * $pitch + 0.75}]    ;# replica cascode gate, vdd
-    set arrays [list lna_array $finger $main_x $main_gates $main_strips $g_link $gap_link \
-                    replica_array $replica_finger $replica_x {upper lower dummy} {vg1 mid vss vss} $replica_x $supply_link]
+    set arrays [list lna_array $main_x $main_gates $main_strips $g_link $gap_link \
+                    replica_array $replica_x {upper lower dummy} {vg1 mid vss vss} $replica_x $supply_link]
     set strip_y {ls {-3.0 0} tank {0 3.0} d1 {0 0} vss {-1.9 0} vg1 {-3.6 0.4} mid {0 0}}
 
-    set ring_top [expr {$yb + $finger + 1.8}]     ;# the dummy's gate tie reaches the ring's top side
-    foreach {name w x0 gates strips lower_from upper_link} $arrays {
-        set yt [expr {$yb + $w}]
+    foreach {name x0 gates strips lower_from upper_link} $arrays {
         device sg13_lv_nmos $name $x0 [expr {$yb - 0.18}] \
-            [list w $w l 0.13 nf [llength $gates] topc 0 botc 0 viagate 0]
+            [list w $finger l 0.13 nf [llength $gates] topc 0 botc 0 viagate 0]
         set lower_x {}
         set upper_x {}
         set j 0
@@ -139,7 +135,7 @@ proc draw_input {} {
                             rect poly [expr {$gx - 0.065}] $yt [expr {$gx + 0.065}] [expr {$yt + 0.85}]
                             rect poly [expr {$gx - 0.15}] [expr {$yt + 0.85}] [expr {$gx + 0.15}] [expr {$yt + 1.15}]
                             rect pc [expr {$gx - 0.08}] [expr {$yt + 0.92}] [expr {$gx + 0.08}] [expr {$yt + 1.08}]
-                            rect metal1 [expr {$gx - 0.15}] [expr {$yt + 0.895}] [expr {$gx + 0.15}] [expr {$ring_top - 0.25}]
+                            rect metal1 [expr {$gx - 0.15}] [expr {$yt + 0.895}] [expr {$gx + 0.15}] [expr {$yt + 1.4}]
                         }
                     }
                 }
@@ -187,16 +183,12 @@ proc draw_input {} {
             rect metal3 [expr {[lindex $joined 0] - 0.3}] [expr {$yb + 1.0}] [expr {[lindex $joined end] + 0.3}] [expr {$yt - 1.0}]
         }
     }
-    set yt [expr {$yb + $finger}]
     rect metal1 [expr {$g_link - 0.2}] [expr {$yb - 0.325}] [expr {$g_link + 0.2}] [expr {$yt + 0.325}]
     apply $ring [expr {$g_link - 1.2}] [expr {$yb - 1.9}] [expr {$supply_link + 1.15}] [expr {$yt + 1.8}]
 
     # TANK AND SOURCE PLATES
-    # The tank strips meet on metal3 above the array, and metal7 comes down over it to the tank bus.
     set tank_x1 [expr {$main_strip0 + 3 * $pitch - 0.3}]
-    set tank_x2 [expr {$main_strip0 + (4 * $units - 1) * $pitch + 0.3}]
-    stack 3 7 $tank_x1 [expr {$yt + 2.2}] $tank_x2 [expr {$yt + 4.4}]
-    rect metal7 $tank_x1 170.0 $tank_x2 [expr {$yt + 4.4}]
+    stack 3 7 $tank_x1 [expr {$yt + 2.2}] [expr {$main_strip0 + 15 * $pitch + 0.3}] 180.0
     rect metal7 $tank_x1 170.0 $width 180.0
     set ls_x2 [expr {$main_end + 0.3}]
     stack 3 7 [expr {$main_strip0 - 0.3}] 145.5 $ls_x2 [expr {$yb - 2.25}]

@@ -16,12 +16,14 @@ def write_run(folder, skip=(), samples=None):
         if name in skip:
             continue
         offset = 20.0 if rows_table.in_l2(name) else 0.0
+        # signoff files a row with an at table under its corner and the settings, as 'tt band=1'
+        settings = "".join(f" {key}={value}" for key, value in row.get("at", {}).items())
         if "samples" in row:
             for index in range(samples or row["samples"]):
                 lines.append(f"{name},tt sample {index + 1},{offset + 10.0 + 0.5 * index},x,configured")
             continue
         for corner, value in zip(rows_table.CORNERS, CORNER_VALUES):
-            lines.append(f"{name},{corner},{offset + value},x,configured")
+            lines.append(f"{name},{corner}{settings},{offset + value},x,configured")
     (folder / "spec").mkdir()
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
 
@@ -58,8 +60,14 @@ def test_l2_row_stands_beside_its_l1_row(tmp_path):
     assert cells(table, "function_tt")[:1] == ["function_tt, function_l2_tt"]
     assert cells(table, "function_tt")[6:9] == ["32.0 dB", "", ""]
     assert cells(table, "iip3")[6:9] == ["32.0 dBm", "30.0 dBm (slow_cold)", ""]
+    assert cells(table, "dc_power")[6] == "32.0 mW"     # filed under 'tt band=1'
     assert cells(table, "stability")[6:9] == ["", "", ""]
     assert not any(line.startswith("| s21_l2") for line in table.splitlines())
+
+
+def test_place_drops_the_settings_of_an_at_table():
+    assert rows_table.place("tt band=1") == "tt"
+    assert rows_table.place("tt sample 3") == "tt sample 3"
 
 
 def test_table_fails_on_a_missing_row(tmp_path):

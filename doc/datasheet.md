@@ -132,7 +132,7 @@ Stability is the Edwards-Sinsky mu from 0.1 to 100 GHz, wider than the row's 10 
 | fast_cold | 1.049 at 0.1 GHz | 1.41 at 0.32 GHz | 7, test mode on, band high |
 | fast_hot | 1.051 at 0.1 GHz | 1.40 at 0.32 GHz | 7, test mode on, band high |
 
-The start-up row (band low) compares the cascode current after supply ramps of 10 ns, 1 us, 100 us and 10 ms, and after a brown-out to 0.4 V for 30 us with a 2 ms recovery, with a run whose reference is forced on. Every case gave 1.000 at every corner. The transient starts from zero node voltages (doc/notes/startup-operating-point.md).
+The start-up row (band low) compares the cascode current after supply ramps of 10 ns, 1 us, 100 us and 10 ms, and after a brown-out to 0.4 V for 30 us with a 2 ms recovery, with a run whose reference is forced on. Every case gave 1.000 at every corner. The bench runs one board five times (the forced reference, the 10 ns ramp with the brown-out after it, and the 1 us, 100 us and 10 ms ramps), each from the dead circuit with every supply at 0 V, and reads the current at 10.39 ms, the 10 ns ramp also at 0.99 ms before its brown-out (doc/notes/run-cost-l2.md).
 
 ## Supply currents
 

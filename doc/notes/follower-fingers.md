@@ -26,3 +26,5 @@ Twelve fingers keep S22 within 0.25 dB of twenty and save 2.5 min on every rf ru
 
 ## Limits of these figures
 These runs still added the schematic's wire estimates for fo and rf_out (5.9 and 6.7 fF) on top of the extracted wiring. The wall times move with the other work on the machine.
+
+Later change: for the run cost with the second band, M3 went to 6 fingers of 20 um (doc/notes/run-cost-l2.md, attempt 2).

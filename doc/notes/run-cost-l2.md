@@ -15,24 +15,14 @@ The deck now holds one board and runs it five times (the forced-on reference, th
 ## Attempt 2: M3 in six fingers of 20 um
 M3 went from 12 fingers of 10 um to 6 of 20 um, in the same place in the output cell. The added gate resistance, about 15 ohm, sits in series with a bootstrapped gate, a conductance of about 20 uS across the tank against Ld's 4.3 mS. At tt on the extracted core S21 rose 0.1 dB, NF by 0.006 dB, S22 went from -13.10 to -12.86 dB, and the rf run took 205 CPU seconds with four other runs on the machine, against 227 s for 7f6451d's drawing on an idle machine.
 
-## Attempt 3: M1 and M2 in four fingers of 24 um
-On the schematic at tt, M1 and M2 in 4 fingers of 24 um (same width, same drain sharing) gave 0.7 dB more S21 and 0.04 dB less NF than 8 of 12 um, and S11 1 dB higher, since the fewer finger ends give less gate fringe capacitance. M2 alone in 4 fingers moved nothing by more than 0.1 dB. The array was redrawn as two units of M1 M2 M2 M1 fingers, 24 um tall, with the replica pair kept at 12 um and at its old place at the row's end, and the tank strips meet above the array on metal3 and reach the tank bus on TopMetal2 over it. DRC and LVS passed after two fixes: TopMetal1 of the new tank stack was under its 1.64 um width, and the replica's dummy gate lost its tie to the taller ring, so its tie now runs up to the ring.
+## Attempt 3: M1 and M2 in four fingers of 24 um (failed, reverted)
+On the schematic at tt, M1 and M2 in 4 fingers of 24 um (same width, same drain sharing) gave 0.7 dB more S21 and 0.04 dB less NF than 8 of 12 um, and S11 1 dB higher. The array was redrawn as two units of M1 M2 M2 M1 fingers, 24 um tall, with the replica pair kept at one 12 um finger each at the row's end, and passed DRC and LVS after two fixes (TopMetal1 of the new tank stack under its 1.64 um width, and the replica's dummy gate losing its tie to the taller ring).
 
-With attempts 2 and 3 the extracted core holds 128 fingers, 14 of them RF. On the extracted core with four other runs on the machine (`signoff sim signoff/isalna.toml BENCH --corner CORNER --samples 0 -j 1`, scratch copy of 7f6451d with the three changes):
+With attempts 2 and 3 the extracted core held 128 fingers, 14 of them RF, and the CI run of 4b36a2a took 23 min 55 s and 137.6 CPU minutes (rf 49.2, rf_l2 42.3, model 17.3), every row met and both configurations SIGNOFF PASS. But the same run read 2.33 mA in the cascode at tt against 1.96 mA before (dc bench, 6.15 mW against 5.69), over the plan's 2 mA share. The gain it had shown on the schematic came from that current, not from the finger ends.
 
-| Figure | 5d3144d's CI run | This drawing |
-|---|---|---|
-| rf at tt, CPU seconds | 301 (CI), 227 (idle) | 168 |
-| model at tt, CPU seconds | 241 (idle) | 173 |
-| stab at tt, CPU seconds | 69 (CI) | 41 |
-| S21 at tt, L1 / L2 | 17.92 / 17.18 dB | 18.67 / 17.95 dB |
-| NF at tt, L1 / L2 | 1.63 / 1.64 dB | 1.67 / 1.67 dB |
-| S11, worst of fast_cold and fast_hot, L1 / L2 | -12.25 / -11.06 dB | -11.40 / -10.39 dB |
-| S22, worst of fast_cold and fast_hot, L1 / L2 | -9.72 / -9.26 dB | -9.58 / -9.13 dB |
-| mu_min at tt | 1.070 | 1.069 |
-| iip3 (model), worst corner, L1 / L2 | -15.9 / -14.8 dBm | -17.3 / -16.2 dBm |
+Cause: the kit's PSP model gives a 24 um NMOS finger 19 to 27% more current per um than a 12 um finger at the same bias (0.55 and 0.45 V of gate drive, 0.6 V drain, a single-device deck at tt), so the 12 um replica no longer sets M1's current at 1:8. The bias block already counts its PMOS ratios in fingers of one width for the same reason (doc/notes/mirror-finger-width.md). A replica of one 24 um finger would need 0.5 mA in the replica branch for 2 mA in M1 at 1:4, and 26 of the 24 um PMOS fingers of xpvg1 in place of 13, which do not fit in the input cell's mirror row.
 
-Every row stays met. S11 at L2 keeps 0.39 dB to the -10 dB stretch row at fast_hot (0.67 dB before), and IIP3 falls with the higher gain, 2.7 dB above the limit at slow_cold. With the lower IIP3 the planted sink_mirror_slip fault now fails iip3 at slow_cold (-21.1 dBm) and fast_cold (-20.4 dBm), and iip3_l2 at slow_cold (-20.4 dBm), on a patched copy of the same tree.
+Fix: M1 and M2 went back to 8 fingers of 12 um (the drawing and schematic of 7f6451d), and the cascode reads 1.96 mA again at tt (`signoff sim signoff/isalna.toml dc --corner tt`, extracted). Attempts 1 and 2 stay.
 
 ## Result
-The CI run of the commit with the three attempts is recorded in the README (Run cost) with its CPU minutes by bench.
+The CI run of the commit with attempts 1 and 2 is recorded in the README (Run cost), with its CPU minutes by bench, and the budget row in signoff/pending carries its figure.

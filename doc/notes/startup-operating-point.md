@@ -7,3 +7,5 @@ In the fault the release device has its source on kick, so kick has no DC path, 
 
 ## Fix
 The transient starts from zero node voltages (`uic`), as the four ramped boards do anyway. The forced board's supply then steps from 0 V and its 50 uA kick still forces the loop on. On the fault-free core the ratios stay 1.000 at tt and slow_cold with the same cascode currents (1.960 and 1.369 mA), and the faulted core now reads 1.060 at slow_cold, a miss (`signoff sim signoff/isalna.toml startup`, extracted, in scratch copies of the tree).
+
+Later change: the start-up bench now runs one board at a time, five runs, each from the dead circuit with every supply at 0 V, so ngspice finds the operating point with the fault too and `uic` is gone. The ratios at tt and slow_cold, with and without the fault, are the same to five digits as with `uic` (doc/notes/run-cost-l2.md, attempt 1).

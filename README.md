@@ -14,25 +14,25 @@ The second band is a mode of the same core. The band pin closes an 800 um NMOS s
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the application circuit of each band, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the sign-off run in CI on commit 5d3144d (`.ci/run` on a clean clone with ../shared beside it and an empty HOME). Its figures equal those of the CI run of e028208 to the last digit, dc_power_l2 being new. Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot. L1 is 1.57542 GHz with band low and the 17 nH Lg. L2 is 1.22760 GHz with band high and the 29 nH Lg, its rows (named with _l2) held to the L1 limits, with S11 and S22 over 1.2174 to 1.2378 GHz and the two tones at 1.2260 and 1.2280 GHz.
+The datasheet (doc/datasheet.md) gives the pins, the application circuit of each band, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the sign-off run in CI on commit ca61430 (`.ci/run` on a clean clone with ../shared beside it and an empty HOME). Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot. L1 is 1.57542 GHz with band low and the 17 nH Lg. L2 is 1.22760 GHz with band high and the 29 nH Lg, its rows (named with _l2) held to the L1 limits, with S11 and S22 over 1.2174 to 1.2378 GHz and the two tones at 1.2260 and 1.2280 GHz.
 
 | Row | Limit | L1 tt | L1 worst corner | L1 mismatch | L2 tt | L2 worst corner | L2 mismatch | Source |
 |---|---|---|---|---|---|---|---|---|
-| CW gain after trim (function) | at least 12 dB | 17.57 dB | 15.66 dB (slow_hot) | | 16.97 dB | 14.58 dB (slow_hot) | | extracted |
-| S21 after trim | at least 12 dB | 17.92 dB | 15.90 dB (slow_hot) | 16.7 to 18.8 dB | 17.18 dB | 14.73 dB (slow_hot) | 16.0 to 18.0 dB | extracted |
-| NF, 290 K source | at most 4.0 dB | 1.63 dB | 2.26 dB (slow_hot) | 1.54 to 1.75 dB | 1.64 dB | 2.24 dB (slow_hot) | 1.57 to 1.74 dB | extracted |
-| S11 over the band | at most -8 dB | -21.4 dB | -12.3 dB (fast_hot) | -21.7 to -19.2 dB | -22.1 dB | -11.1 dB (fast_hot) | -22.1 to -20.8 dB | extracted |
-| S22 over the band | at most -8 dB | -13.1 dB | -9.72 dB (fast_cold) | -15.7 to -11.8 dB | -11.4 dB | -9.26 dB (fast_cold) | -13.1 to -10.4 dB | extracted |
-| S21 peak from the carrier, chosen code | at most 3% | 0.33% | 1.63% (fast_cold) | | 0.31% | 0.99% (slow_cold) | | extracted |
+| CW gain after trim (function) | at least 12 dB | 17.68 dB | 15.75 dB (slow_hot) | | 17.07 dB | 14.68 dB (slow_hot) | | extracted |
+| S21 after trim | at least 12 dB | 18.02 dB | 16.00 dB (slow_hot) | 17.8 to 18.6 dB | 17.28 dB | 14.83 dB (slow_hot) | 17.0 to 17.8 dB | extracted |
+| NF, 290 K source | at most 4.0 dB | 1.64 dB | 2.27 dB (slow_hot) | 1.58 to 1.66 dB | 1.65 dB | 2.25 dB (slow_hot) | 1.60 to 1.67 dB | extracted |
+| S11 over the band | at most -8 dB | -21.4 dB | -12.2 dB (fast_hot) | -21.9 to -20.8 dB | -22.1 dB | -11.1 dB (fast_hot) | -22.2 to -21.6 dB | extracted |
+| S22 over the band | at most -8 dB | -12.9 dB | -9.58 dB (fast_cold) | -13.3 to -12.1 dB | -11.2 dB | -9.13 dB (fast_cold) | -11.5 to -10.6 dB | extracted |
+| S21 peak from the carrier, chosen code | at most 3% | 0.29% | 1.67% (fast_cold) | | 0.33% | 1.01% (slow_cold) | | extracted |
 | Chosen code against best-S21 code | at most 1 step | 0 | 1 (fast_cold) | 0 in every sample | 0 | 0 (every corner) | 0 in every sample | extracted |
-| IIP3 | at least -20 dBm | -14.3 dBm | -15.9 dBm (slow_cold) | | -13.7 dBm | -14.8 dBm (slow_cold) | | model |
-| Model S21 against the transistors | at most 1 dB | 0.29 dB | 0.29 dB (slow_hot) | | 0.12 dB | 0.17 dB (slow_hot) | | model and extracted |
-| DC power, test mode off | at most 12 mW | 5.69 mW | | | see below | | | extracted |
-| Stability, least mu over 0.1 to 100 GHz, both bands | at least 1 | 1.070 | 1.049 (fast_cold, at 0.1 GHz) | | | | | extracted |
-| Stability margin, least mu where S21 is above -20 dB | | 1.64 at 0.35 GHz | 1.40 at 0.32 GHz (fast_hot) | | | | | extracted |
+| IIP3 | at least -20 dBm | -14.5 dBm | -16.2 dBm (slow_cold) | | -13.8 dBm | -15.1 dBm (slow_cold) | | model |
+| Model S21 against the transistors | at most 1 dB | 0.26 dB | 0.28 dB (slow_hot) | | 0.10 dB | 0.16 dB (slow_hot) | | model and extracted |
+| DC power, test mode off | at most 12 mW | 5.71 mW | | | 5.71 mW | | | extracted |
+| Stability, least mu over 0.1 to 100 GHz, both bands | at least 1 | 1.069 | 1.049 (fast_cold, at 0.1 GHz) | | | | | extracted |
+| Stability margin, least mu where S21 is above -20 dB | | 1.61 at 0.35 GHz | 1.40 at 0.32 GHz (fast_hot) | | | | | extracted |
 | Start-up, current ratio after every ramp and the brown-out | 0.95 to 1.05 | 1.000 | 1.000 (every corner) | | | | | extracted |
 
-The least mu falls on the sweep's lower edge at every corner, with band high, where mu tends to 1 for reasons that are not margins (the datasheet's Results section), so the margin is read where the amplifier has gain. The trim chose code 3 at tt in both bands, codes 1 at the slow corners and 4 or 5 at the fast ones, so a spare code remains at each end in both bands. At fast_cold in L1 it chose code 4 against a best-S21 code of 5, one step, within the row. With the L2 trim, S21 reads 16.66 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 16.99 dB at 1.246 GHz (GLONASS L2) at tt, and at least 14.04 and 14.80 dB over the corners (slow_hot), with no row on them.
+The least mu falls on the sweep's lower edge at every corner, with band high, where mu tends to 1 for reasons that are not margins (the datasheet's Results section), so the margin is read where the amplifier has gain. The trim chose code 3 at tt in both bands, codes 1 at the slow corners and 4 or 5 at the fast ones, so a spare code remains at each end in both bands. At fast_cold in L1 it chose code 4 against a best-S21 code of 5, one step, within the row. With the L2 trim, S21 reads 16.75 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 17.10 dB at 1.246 GHz (GLONASS L2) at tt, and at least 14.14 and 14.91 dB over the corners (slow_hot), with no row on them.
 
 ![S21, S11, S22 and NF at tt](doc/plots/response_tt.png)
 
@@ -50,7 +50,7 @@ The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: l
 | bank | 115.6 x 200 um | Three columns. The L1 bank: seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them. bank_l2: its seven units in the same order beside them, each switch one 27 um finger returned to a common node on Metal4, which runs down to the two fixed MIMs and over the band switch (8 upright fingers of 100 um, source straps to the vss planes on both sides). The trim and band decoupling MIMs, each with a via stack to its own line at the right edge |
 | output | 76 x 200 um | M3 in 6 fingers of 20 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3. The buffer and the detector each sit in a tie ring |
 
-In the CI run of 5d3144d, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 142 MOS fingers (90 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150. bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
+In the CI run of ca61430, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 136 MOS fingers (84 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150, 22 of them in the kit's RF form (M1 8, M2 8, M3 6). bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
 
 The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. Every metal is then blocked over at least 99.8% of the core, the rest being Magic's clearance round the pins. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
 
@@ -60,29 +60,31 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 
 Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the detector settles in 40 ns a code.
 
-- One rf run at tt on the extracted core took 3.4 CPU minutes with one other run beside it (`signoff sim signoff/isalna.toml rf --corner tt --samples 0`, commit e028208's drawing), and 3.9 minutes for rf_l2 with rf beside it. Before bank_l2 was drawn it took 2.1 minutes on an idle machine, against the plan's 3. The cause of the rise is not traced yet. bank_l2 adds 23 of the 142 fingers and 14 MIMs, which does not account for it.
-- The whole CI run (`.ci/run` on a clean clone of commit 5d3144d, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 32 min 6 s on 8 cores and 204.5 CPU minutes (user and system, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands. The budget is not met, and signoff/pending keeps it as an open item. The start-up bench and its fault cost more than before (28 CPU minutes against 9), since the transient now starts from zero node voltages.
+- One rf run at tt on the extracted core took 3.3 CPU minutes on an idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1`, commit ca61430's drawing), against the plan's 3. The L1 core of a66ff1e, before bank_l2, took 3.1 minutes with the same command on the same machine, against 2.1 when it was committed, so this machine runs the same work about 1.5 times slower (doc/notes/run-cost-l2.md).
+- The whole CI run (`.ci/run` on a clean clone of commit ca61430, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 29 min 10 s on 8 cores and 169.9 CPU minutes (user 168.3 and system 1.7, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands. The budget is not met, and signoff/pending keeps it as an open item with that figure. The run of 5d3144d took 204.5.
 
-CPU minutes by bench in that run, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
+Three attempts are recorded in doc/notes/run-cost-l2.md. The start-up bench now runs one board five times from the dead circuit, in place of five boards in one deck from zero node voltages (28.3 CPU minutes with its fault in the run of 5d3144d, 8.0 in that of ca61430), and M3 is drawn in 6 fingers of 20 um in place of 12 of 10 um. M1 and M2 in 4 fingers of 24 um brought a CI run (4b36a2a) to 137.6 CPU minutes, but the 12 um replica then set 2.33 mA in the cascode against 1.96, since the kit's model gives a 24 um finger 19 to 27% more current per um, and they went back to 8 fingers of 12 um.
+
+CPU minutes by bench in the run of ca61430, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| isalna | rf | 13 | 63.4 |
-| isalna | rf_l2 | 13 | 58.1 |
-| isalna | model | 5 | 23.7 |
-| isalna | startup | 5 | 14.7 |
-| isalna | fault start_release_open (startup) | 5 | 13.6 |
-| isalna | twotone | 5 | 9.2 |
-| isalna | fault sink_mirror_slip (twotone) | 5 | 8.4 |
-| isalna | stab | 5 | 5.2 |
-| isalna | fault band_common_short (rf) | 1 | 4.6 |
+| isalna | rf | 13 | 56.9 |
+| isalna | rf_l2 | 13 | 55.7 |
+| isalna | model | 5 | 22.9 |
+| isalna | twotone | 5 | 8.0 |
+| isalna | fault sink_mirror_slip (twotone) | 5 | 7.1 |
+| isalna | stab | 5 | 4.7 |
+| isalna | startup | 5 | 4.5 |
+| isalna | fault band_common_short (rf) | 1 | 3.6 |
+| isalna | fault start_release_open (startup) | 5 | 3.5 |
 | isalna | dc | 2 | 0.5 |
-| isalna_core | dc | 1 | 0.3 |
-| all | simulation | | 201.6 |
+| isalna_core | dc | 1 | 0.2 |
+| all | simulation | | 167.8 |
 
-The rf and rf_l2 benches are 60% of the cost, each run being the eight trim transients of 40 ns at a 10 ps step, the CW-gain transient, the AC runs and the noise. With eight runs sharing the machine each took 4.5 to 5 CPU minutes.
+The rf and rf_l2 benches are two thirds of the cost, each run being the eight trim transients of 40 ns at a 10 ps step and the CW-gain transient (92% of a run, timed analysis by analysis), the AC runs and the noise. With eight runs sharing the machine each took 4.1 to 4.6 CPU minutes.
 
-All four planted faults were caught in that run: the start-up that never releases failed the startup row, the starved follower sink failed the iip3 row on the model, the slip in the bank order failed LVS, and the second bank's common node tied to vss (tests/faults/band_common_short.patch, schematic and layout alike) failed function_tt at 6.2 dB. The sink fault is caught at fast_cold alone, at -20.13 dBm against the -20 dBm limit (`signoff sim ... twotone --corner fast_cold` on a patched copy of e028208), since the other corners keep IIP3 above the limit with a third of the sink current.
+All four planted faults were caught in that run: the start-up that never releases failed the startup row at every corner (1.06 to 1.99), the starved follower sink failed the iip3 row on the model at slow_cold (-20.57 dBm) and fast_cold, the slip in the bank order failed LVS, and the second bank's common node tied to vss (tests/faults/band_common_short.patch, schematic and layout alike) failed function_tt at 6.27 dB. With M3 in 6 fingers the sink fault now fails iip3 at two corners, where with 12 it failed at fast_cold alone by 0.13 dB; the iip3 figures of the fault-free core moved by under 0.4 dB.
 
 ## Layout of the repository
 
@@ -123,6 +125,5 @@ Every target that runs Python installs requirements.txt first where an import fa
 
 ## Open items
 
-signoff/pending holds the 'tool:' row for LU.b and the run-cost budget, which the CI run of 5d3144d missed (204.5 CPU minutes against 150).
+signoff/pending holds the 'tool:' row for LU.b and the run-cost budget, which the CI run of ca61430 missed (169.9 CPU minutes against 150) after three recorded attempts.
 
-`make record` stops at dc_power_l2, because doc/rows_table.py does not yet read a figure that signoff files under an `at` condition ("tt band=1"), so the datasheet's rows table was written from the run of e028208, whose figures are the same.

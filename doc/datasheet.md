@@ -2,7 +2,7 @@
 
 isalna is a low-noise amplifier hard macro for the GNSS L1 band at 1.57542 GHz and, with its band pin high, the GPS L2 band at 1.22760 GHz, drawn in sg13_lv MOS devices of IHP SG13G2 for a 1.2 V supply. It takes a 50 ohm antenna feed through an external gate coil and drives 50 ohm from a source follower. A 3-bit capacitor bank trims the output tank, and a detector lets a production tester find the right code with a CW source and a voltmeter. The core is 271.6 um by 200 um.
 
-Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3 and the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner. Unless a row says otherwise, figures come from the sign-off run in CI on commit e028208 (`.ci/run` on a clean clone, which runs `signoff run` whole on signoff/isalna.toml and signoff/isalna_core.toml). That run met every row and failed only on a planted fault that gave no value at one corner. The final CI run, on commit 5d3144d, ended SIGNOFF PASS on both configurations with the same figures to the last digit, and added dc_power_l2 (5.69 mW with band high at tt).
+Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3 and the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner. Unless a row says otherwise, figures come from the sign-off run in CI on commit ca61430 (`.ci/run` on a clean clone, which runs `signoff run` whole on signoff/isalna.toml and signoff/isalna_core.toml). That run met every row, caught all four planted faults and ended SIGNOFF PASS on both configurations.
 
 ## Block diagram
 
@@ -68,15 +68,15 @@ Every row is judged at these five corners. The mismatch run draws 8 fixed-seed s
 
 The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en. It sets each code in turn, waits 40 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 320 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
 
-The dwell is five times a 6 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 20 to 28 ns of the tone's start in either band, with a time constant of 1.4 to 2.9 ns (rf and rf_l2 benches, extracted).
+The dwell is five times a 6 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 19 to 28 ns of the tone's start in either band, with a time constant of 1.4 to 2.9 ns (rf and rf_l2 benches, extracted).
 
 | Corner | L1 chosen code | L1 time constant (ns) | L1 settled to 1% (ns) | L2 chosen code | L2 time constant (ns) | L2 settled to 1% (ns) |
 |---|---|---|---|---|---|---|
-| tt | 3 | 1.8 | 24.2 | 3 | 2.0 | 24.8 |
+| tt | 3 | 1.8 | 24.1 | 3 | 2.0 | 24.7 |
 | slow_cold | 1 | 2.1 | 27.2 | 1 | 2.4 | 27.5 |
-| slow_hot | 1 | 2.7 | 26.7 | 1 | 2.9 | 21.2 |
-| fast_cold | 4 | 1.4 | 19.6 | 5 | 1.7 | 19.9 |
-| fast_hot | 4 | 1.7 | 19.8 | 5 | 1.9 | 20.4 |
+| slow_hot | 1 | 2.7 | 26.5 | 1 | 2.9 | 21.2 |
+| fast_cold | 4 | 1.4 | 19.5 | 5 | 1.7 | 19.9 |
+| fast_hot | 4 | 1.7 | 19.7 | 5 | 1.9 | 20.3 |
 
 The readings, their ripple at the carrier and at twice it, and the contrast of every corner and sample are in doc/trim-run.md.
 
@@ -95,48 +95,48 @@ The trim run on the extracted transistors at every corner and in the mismatch sa
 <!-- rows table, written by doc/rows_table.py -->
 | Row | Figure | Limit | L1 at tt | L1 worst corner | L1 mismatch at tt | L2 at tt | L2 worst corner | L2 mismatch at tt | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt, function_l2_tt | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.6 dB |  |  | 17.0 dB |  |  | extracted |
-| function, function_l2 | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.6 dB | 15.7 dB (slow_hot) |  | 17.0 dB | 14.6 dB (slow_hot) |  | extracted |
-| s21, s21_l2 | S21 at 1.57542 GHz on the detector's chosen code | at least 12 dB | 17.9 dB | 15.9 dB (slow_hot) | 16.7 to 18.8 dB | 17.2 dB | 14.7 dB (slow_hot) | 16.0 to 18.0 dB | extracted |
-| nf, nf_l2 | NF at 1.57542 GHz from .noise with a 290 K source, chosen code | at most 4 dB | 1.63 dB | 2.26 dB (slow_hot) | 1.54 to 1.75 dB | 1.64 dB | 2.24 dB (slow_hot) | 1.57 to 1.74 dB | extracted |
-| s11, s11_l2 | worst S11 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -21.4 dB | -12.3 dB (fast_hot) | -21.7 to -19.2 dB | -22.1 dB | -11.1 dB (fast_hot) | -22.1 to -20.8 dB | extracted |
-| s22, s22_l2 | worst S22 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -13.1 dB | -9.72 dB (fast_cold) | -15.7 to -11.8 dB | -11.4 dB | -9.26 dB (fast_cold) | -13.1 to -10.4 dB | extracted |
-| peak, peak_l2 | distance of the S21 peak from 1.57542 GHz on the chosen code | at most 3 % | 0.326 % | 1.63 % (fast_cold) |  | 0.307 % | 0.991 % (slow_cold) |  | extracted |
+| function_tt, function_l2_tt | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.7 dB |  |  | 17.1 dB |  |  | extracted |
+| function, function_l2 | CW gain at 1.57542 GHz, -30 dBm, whole circuit in transient on the detector's chosen code | at least 12 dB | 17.7 dB | 15.8 dB (slow_hot) |  | 17.1 dB | 14.7 dB (slow_hot) |  | extracted |
+| s21, s21_l2 | S21 at 1.57542 GHz on the detector's chosen code | at least 12 dB | 18.0 dB | 16.0 dB (slow_hot) | 17.8 to 18.6 dB | 17.3 dB | 14.8 dB (slow_hot) | 17.0 to 17.8 dB | extracted |
+| nf, nf_l2 | NF at 1.57542 GHz from .noise with a 290 K source, chosen code | at most 4 dB | 1.64 dB | 2.27 dB (slow_hot) | 1.58 to 1.66 dB | 1.65 dB | 2.25 dB (slow_hot) | 1.60 to 1.67 dB | extracted |
+| s11, s11_l2 | worst S11 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -21.4 dB | -12.2 dB (fast_hot) | -21.9 to -20.8 dB | -22.1 dB | -11.1 dB (fast_hot) | -22.2 to -21.6 dB | extracted |
+| s22, s22_l2 | worst S22 from 1.565 to 1.586 GHz, chosen code | at most -8 dB | -12.9 dB | -9.58 dB (fast_cold) | -13.3 to -12.1 dB | -11.2 dB | -9.13 dB (fast_cold) | -11.5 to -10.6 dB | extracted |
+| peak, peak_l2 | distance of the S21 peak from 1.57542 GHz on the chosen code | at most 3 % | 0.291 % | 1.67 % (fast_cold) |  | 0.328 % | 1.01 % (slow_cold) |  | extracted |
 | trim_code, trim_code_l2 | detector's chosen code against the best-S21 code | at most 1 codes | 0 codes | 1.00 codes (fast_cold) | 0 to 0 codes | 0 codes | 0 codes (every corner) | 0 to 0 codes | extracted |
-| iip3, iip3_l2 | IIP3 from a coherent two-tone FFT at 1.574 and 1.576 GHz, on the model fitted at this corner | at least -20 dBm | -14.3 dBm | -15.9 dBm (slow_cold) |  | -13.7 dBm | -14.8 dBm (slow_cold) |  | model |
-| dc_power | DC power, test mode off | at most 12 mW | 5.69 mW |  |  |  |  |  | extracted |
+| iip3, iip3_l2 | IIP3 from a coherent two-tone FFT at 1.574 and 1.576 GHz, on the model fitted at this corner | at least -20 dBm | -14.5 dBm | -16.2 dBm (slow_cold) |  | -13.8 dBm | -15.1 dBm (slow_cold) |  | model |
+| dc_power, dc_power_l2 | DC power, test mode off | at most 12 mW | 5.71 mW |  |  | 5.71 mW |  |  | extracted |
 | stability | Edwards-Sinsky mu, least over 0.1 to 10 GHz and all eight codes | at least 1 | 1.07 | 1.05 (fast_cold) |  |  |  |  | extracted |
 | startup | cascode current after a supply ramp from 0 V, over the current with the self-biased reference forced on | at least 0.95, at most 1.05 | 1.00 | 1.00 (every corner) |  |  |  |  | extracted |
-| model_s21, model_s21_l2 | model S21 at 1.57542 GHz against the transistors at the same corner | at most 1 dB | 0.285 dB | 0.288 dB (slow_hot) |  | 0.117 dB | 0.169 dB (slow_hot) |  | model and extracted |
-| nf_stretch, nf_l2_stretch | NF at 1.57542 GHz, stretch | at most 3 dB | 1.63 dB |  |  | 1.64 dB |  |  | extracted |
-| s11_stretch, s11_l2_stretch | worst S11 over the band at the worst corner, stretch | at most -10 dB | -21.4 dB | -12.3 dB (fast_hot) |  | -22.1 dB | -11.1 dB (fast_hot) |  | extracted |
-| gain_agreement, gain_agreement_l2 | CW gain from the transient against S21 from AC, on the chosen code | at most 1 dB | 0.347 dB |  |  | 0.213 dB |  |  | extracted |
-| model_nf, model_nf_l2 | model NF at 1.57542 GHz against the transistors on the best-S21 code | at most 0.5 dB | 0.00137 dB | 0.0150 dB (fast_hot) |  | 0.00448 dB | 0.0160 dB (fast_hot) |  | model and extracted |
-| model_detector | worst model detector reading rise at 25, 63 and 140 mV peak against the transistors, over the larger of 10% and 2 mV | at most 1 | 0.352 | 0.352 (tt) |  |  |  |  | model and extracted |
-| detector_contrast, detector_contrast_l2 | chosen code's detector reading over the highest reading two or more codes away | at least 1 mV | 28.8 mV | 28.8 mV (tt) | 22.0 to 34.3 mV | 38.2 mV | 22.8 mV (slow_hot) | 29.3 to 45.5 mV | extracted |
+| model_s21, model_s21_l2 | model S21 at 1.57542 GHz against the transistors at the same corner | at most 1 dB | 0.258 dB | 0.278 dB (slow_hot) |  | 0.0966 dB | 0.161 dB (slow_hot) |  | model and extracted |
+| nf_stretch, nf_l2_stretch | NF at 1.57542 GHz, stretch | at most 3 dB | 1.64 dB |  |  | 1.65 dB |  |  | extracted |
+| s11_stretch, s11_l2_stretch | worst S11 over the band at the worst corner, stretch | at most -10 dB | -21.4 dB | -12.2 dB (fast_hot) |  | -22.1 dB | -11.1 dB (fast_hot) |  | extracted |
+| gain_agreement, gain_agreement_l2 | CW gain from the transient against S21 from AC, on the chosen code | at most 1 dB | 0.346 dB |  |  | 0.213 dB |  |  | extracted |
+| model_nf, model_nf_l2 | model NF at 1.57542 GHz against the transistors on the best-S21 code | at most 0.5 dB | 0.000171 dB | 0.0158 dB (fast_hot) |  | 0.00542 dB | 0.0165 dB (fast_hot) |  | model and extracted |
+| model_detector | worst model detector reading rise at 25, 63 and 140 mV peak against the transistors, over the larger of 10% and 2 mV | at most 1 | 0.356 | 0.356 (tt) |  |  |  |  | model and extracted |
+| detector_contrast, detector_contrast_l2 | chosen code's detector reading over the highest reading two or more codes away | at least 1 mV | 30.0 mV | 30.0 mV (tt) | 27.9 to 34.0 mV | 39.2 mV | 23.1 mV (slow_hot) | 36.5 to 44.3 mV | extracted |
 
 L1 is 1.57542 GHz with band low, and L2 is 1.22760 GHz with band high and the L2 board's Lg. Each L2 figure is that of the row named with _l2, under the L1 row's limit, with S11 and S22 taken over 1.2174 to 1.2378 GHz. The worst corner is the one nearest the limit, and the mismatch columns give the range over the 8 fixed-seed samples at tt.
 <!-- end of rows table -->
 
 gain_agreement, detector_contrast, model_nf and model_detector are the project's own rows. gain_agreement holds the CW gain from the transient within 1 dB of S21 from AC. detector_contrast asks that the chosen code's reading stand at least 1 mV above the highest reading two or more codes away, at every corner and in every mismatch sample. model_nf and model_detector hold the model's NF and detector readings to the transistors at every corner.
 
-The trim chose code 3 at tt in both bands, code 1 at both slow corners, and codes 4 (L1) and 5 (L2) at the fast corners, so a spare code remains at each end in both bands. It chose code 3 in all eight mismatch samples of both bands. dc_power_l2 holds the DC power with band high at tt to the same 12 mW (5.69 mW in the run of 5d3144d). The rows table above was written from the run of e028208, whose figures are the same, because doc/rows_table.py stops at dc_power_l2, whose figure signoff files under "tt band=1". On the L2 trim at tt, S21 reads 16.66 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 16.99 dB at 1.246 GHz (GLONASS L2), and at least 14.04 and 14.80 dB at the worst corner (slow_hot), with no row.
+The trim chose code 3 at tt in both bands, code 1 at both slow corners, and codes 4 (L1) and 5 (L2) at the fast corners, so a spare code remains at each end in both bands. It chose code 3 in all eight mismatch samples of both bands. dc_power_l2 holds the DC power with band high at tt to the same 12 mW. On the L2 trim at tt, S21 reads 16.75 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 17.10 dB at 1.246 GHz (GLONASS L2), and at least 14.14 and 14.91 dB at the worst corner (slow_hot), with no row.
 
 Stability is the Edwards-Sinsky mu from 0.1 to 100 GHz, wider than the row's 10 GHz, over all eight codes with test mode off and on, in both bands. Its least value falls on the lower edge of the sweep at every corner, with band high, 1.049 at fast_cold the lowest. Neither edge is a margin. Below about 0.5 GHz the DC-blocked ports turn lossless, and above about 10 GHz S21 falls under -40 dB and mu tends to 1 / |S22| as the output turns reactive. The margin is therefore read where the amplifier has gain, as the least mu where S21 is above -20 dB.
 
 | Corner | Least mu, 0.1 to 100 GHz | Least mu where S21 is above -20 dB | Code, test mode and band there |
 |---|---|---|---|
-| tt | 1.070 at 0.1 GHz | 1.64 at 0.35 GHz | 7, test mode on, band high |
-| slow_cold | 1.093 at 0.1 GHz | 1.90 at 0.38 GHz | 7, test mode on, band high |
-| slow_hot | 1.102 at 0.1 GHz | 2.05 at 0.40 GHz | 5, test mode on, band high |
-| fast_cold | 1.049 at 0.1 GHz | 1.41 at 0.32 GHz | 7, test mode on, band high |
-| fast_hot | 1.051 at 0.1 GHz | 1.40 at 0.32 GHz | 7, test mode on, band high |
+| tt | 1.069 at 0.1 GHz | 1.61 at 0.35 GHz | 7, test mode on, band high |
+| slow_cold | 1.092 at 0.1 GHz | 1.86 at 0.37 GHz | 7, test mode on, band high |
+| slow_hot | 1.101 at 0.1 GHz | 2.04 at 0.40 GHz | 3, test mode on, band high |
+| fast_cold | 1.049 at 0.1 GHz | 1.40 at 0.32 GHz | 7, test mode on, band high |
+| fast_hot | 1.050 at 0.1 GHz | 1.40 at 0.32 GHz | 7, test mode on, band high |
 
 The start-up row (band low) compares the cascode current after supply ramps of 10 ns, 1 us, 100 us and 10 ms, and after a brown-out to 0.4 V for 30 us with a 2 ms recovery, with a run whose reference is forced on. Every case gave 1.000 at every corner. The bench runs one board five times (the forced reference, the 10 ns ramp with the brown-out after it, and the 1 us, 100 us and 10 ms ramps), each from the dead circuit with every supply at 0 V, and reads the current at 10.39 ms, the 10 ns ramp also at 0.99 ms before its brown-out (doc/notes/run-cost-l2.md).
 
 ## Supply currents
 
-Branch currents at rest on code 3 with test mode off, from `make currents` (`signoff sim signoff/isalna.toml currents` at the five corners, extracted, on the layout of commit e919076, before bank_l2). They were not rerun on the present core; bank_l2 draws leakage only, and the DC power at tt is the same 5.69 mW in the CI run named above. The follower current is summed over the extracted M3 fingers, and the bias column is what remains of the vdd pin.
+Branch currents at rest on code 3 with test mode off, from `make currents` (`signoff sim signoff/isalna.toml currents` at the five corners, extracted, on the layout of commit e919076, before bank_l2). They were not rerun on the present core; bank_l2 draws leakage only, and the DC power at tt is 5.71 mW in the CI run named above, against 5.69 mW in that of 5d3144d. The follower current is summed over the extracted M3 fingers, and the bias column is what remains of the vdd pin.
 
 | Corner | Cascode (mA) | Follower (mA) | Bias (mA) | Total (mA) | Detector in test mode (uA) |
 |---|---|---|---|---|---|
@@ -150,7 +150,7 @@ The budget is 2 mA in the cascode, 2.5 mA in the buffer and 0.5 mA elsewhere, an
 
 ## Area
 
-signoff/isalna_core.toml reports 54,316 um² (271.6 um by 200 um) for the drawn core, with zero DRC errors in the kit's deck, an LVS match and the LEF view passed (same CI run). The extracted core holds 142 MOS fingers (90 NMOS, 52 PMOS), 28 of them the RF fingers of M1, M2 and M3, counted in the extracted netlist of the same drawing.
+signoff/isalna_core.toml reports 54,316 um² (271.6 um by 200 um) for the drawn core, with zero DRC errors in the kit's deck, an LVS match and the LEF view passed (same CI run). The extracted core holds 136 MOS fingers (84 NMOS, 52 PMOS), 22 of them the RF fingers of M1, M2 and M3 (8, 8 and 6), counted in the extracted netlist of the same run.
 
 ![Layout of isalna_core](plots/layout.png)
 
@@ -162,7 +162,7 @@ From left to right: the input cell (Cin, Cex and the M1 and M2 array at the top,
 
 ![S21, S11, S22 and NF on every code at tt, L2](plots/codes_l2_tt.png)
 
-The eight codes at tt, extracted, test mode off, band low and band high (`make plot`, benches codes and codes_l2, on the drawing of commit e028208). Code 3 peaks near the carrier in both bands, and each step moves the peak by about 2.5%.
+The eight codes at tt, extracted, test mode off, band low and band high (`make plot`, benches codes and codes_l2, on the drawing of commit ca61430). Code 3 peaks near the carrier in both bands, and each step moves the peak by about 2.5%.
 
 ## Model
 
@@ -193,23 +193,23 @@ The model against the transistors at each corner, from the model and twotone ben
 
 | Corner | Best-S21 code | S21, extracted | S21, model | Model error | NF, extracted | NF, model | Detector ratio | Model IIP3 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 17.92 dB | 17.64 dB | 0.28 dB | 1.63 dB | 1.64 dB | 0.35 | -14.35 dBm |
-| slow_cold | 1 | 16.65 dB | 16.41 dB | 0.24 dB | 1.48 dB | 1.49 dB | 0.27 | -15.88 dBm |
-| slow_hot | 1 | 15.90 dB | 15.61 dB | 0.29 dB | 2.26 dB | 2.27 dB | 0.17 | -13.82 dBm |
-| fast_cold | 5 | 19.38 dB | 19.22 dB | 0.16 dB | 1.24 dB | 1.23 dB | 0.33 | -14.83 dBm |
-| fast_hot | 4 | 19.40 dB | 19.28 dB | 0.12 dB | 1.84 dB | 1.82 dB | 0.25 | -13.54 dBm |
+| tt | 3 | 18.02 dB | 17.77 dB | 0.26 dB | 1.64 dB | 1.64 dB | 0.36 | -14.52 dBm |
+| slow_cold | 1 | 16.74 dB | 16.51 dB | 0.22 dB | 1.49 dB | 1.50 dB | 0.28 | -16.15 dBm |
+| slow_hot | 1 | 16.00 dB | 15.72 dB | 0.28 dB | 2.27 dB | 2.28 dB | 0.12 | -14.06 dBm |
+| fast_cold | 5 | 19.47 dB | 19.32 dB | 0.16 dB | 1.24 dB | 1.23 dB | 0.33 | -14.99 dBm |
+| fast_hot | 4 | 19.48 dB | 19.38 dB | 0.11 dB | 1.84 dB | 1.83 dB | 0.25 | -13.70 dBm |
 
 The same at 1.2276 GHz with band high and the L2 board, on the best-S21 code at L2, with the two tones at 1.2260 and 1.2280 GHz.
 
 | Corner | Best-S21 code | S21, extracted | S21, model | Model error | NF, extracted | NF, model | Model IIP3 |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 17.18 dB | 17.06 dB | 0.12 dB | 1.64 dB | 1.64 dB | -13.67 dBm |
-| slow_cold | 1 | 15.65 dB | 15.51 dB | 0.14 dB | 1.46 dB | 1.46 dB | -14.81 dBm |
-| slow_hot | 1 | 14.73 dB | 14.56 dB | 0.17 dB | 2.24 dB | 2.24 dB | -12.72 dBm |
-| fast_cold | 5 | 18.73 dB | 18.71 dB | 0.02 dB | 1.28 dB | 1.27 dB | -14.31 dBm |
-| fast_hot | 5 | 18.49 dB | 18.50 dB | 0.01 dB | 1.90 dB | 1.88 dB | -13.11 dBm |
+| tt | 3 | 17.28 dB | 17.18 dB | 0.10 dB | 1.65 dB | 1.64 dB | -13.84 dBm |
+| slow_cold | 1 | 15.74 dB | 15.62 dB | 0.12 dB | 1.47 dB | 1.47 dB | -15.11 dBm |
+| slow_hot | 1 | 14.83 dB | 14.67 dB | 0.16 dB | 2.25 dB | 2.25 dB | -12.94 dBm |
+| fast_cold | 5 | 18.82 dB | 18.80 dB | 0.02 dB | 1.28 dB | 1.27 dB | -14.49 dBm |
+| fast_hot | 5 | 18.58 dB | 18.60 dB | 0.02 dB | 1.91 dB | 1.89 dB | -13.28 dBm |
 
-With band high the tank's own conductance at f2 rises from 0.31 mS on code 0 to 0.86 mS on code 7 at tt, the band switch's loss growing with the capacitance through it, against 4.28 mS for Ld (model bench, extracted). The model's bank reads within 2% of that on every code.
+With band high the tank's own conductance at f2 rises from 0.32 mS on code 0 to 0.86 mS on code 7 at tt, the band switch's loss growing with the capacitance through it, against 4.28 mS for Ld (model bench, extracted). The model's bank reads within 2% of that on every code.
 
 The detector readings, as rises above the rest level, at the transistors' tap amplitude, from the CI run of a66ff1e, before bank_l2 (not re-tabled for the present core, whose model_detector row is in the rows table).
 
@@ -267,7 +267,7 @@ The fitted values at tt, from the CI run of the drawing before bank_l2 (commit a
 
 | Plot | Generator | Run |
 |---|---|---|
-| plots/codes_tt.png, plots/codes_l2_tt.png | doc/plots/codes.py | `make plot`, benches codes and codes_l2 at tt, drawing of commit e028208 |
+| plots/codes_tt.png, plots/codes_l2_tt.png | doc/plots/codes.py | `make plot`, benches codes and codes_l2 at tt, drawing of commit ca61430 |
 | plots/readings.png, plots/readings_l2.png | doc/plots/readings.py | `make record` from the CI run named above |
 | plots/response_tt.png, plots/response_l2_tt.png | doc/plots/response.py | `make record` from the CI run named above (benches rf and rf_l2 at tt) |
 | plots/twotone_tt.png, plots/twotone_l2_tt.png | doc/plots/twotone.py | `make record` from the CI run named above (bench twotone at tt) |

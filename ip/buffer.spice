@@ -4,9 +4,9 @@
 
 * FOLLOWER
 * The gate sits on the tank at vdd, so the source settles near vdd - Vgs3 and leaves M4 its headroom.
-* Six fingers of 20 um: the extracted RF model is simulated finger by finger, each costing about
-* three plain ones, and the gate resistance this adds (about 15 ohm) sits in series with a
-* bootstrapped gate. The drawn drain takes both ends.
+* Six fingers of 20 um: the extracted RF model is simulated finger by finger, each costing several
+* plain ones, and the gate resistance of 13 ohm (the model's rshg and rgo, 5 ohm with twelve
+* fingers) sits in series with a bootstrapped gate. The drawn drain takes both ends.
 xm3 vdd tank fo vss sg13_lv_nmos w=120u l=0.13u ng=6 rfmode=1
 + as=22.8p ad=28.8p ps=122.3u pd=122.1u              ; gm3 + gmb3 near 28 mS at 2.45 mA, Zout about 36 ohm
 

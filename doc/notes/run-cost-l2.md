@@ -13,7 +13,7 @@ The CI run of 5d3144d took 204.5 CPU minutes (32 min 6 s on 8 cores) against the
 The deck now holds one board and runs it five times (the forced-on reference, the 10 ns edge with the brown-out, and the 1 us, 100 us and 10 ms ramps), with the supply of each run in series with the others at zero. Every run starts from the dead circuit, whose operating point ngspice finds with the release fault's floating node too, so `uic` is gone, and every current is read at the instant it was read before. At tt and slow_cold, on the fault-free core and with start_release_open, every ratio agreed with the five-board deck to five digits (1.000 and 1.000; 1.41567 and 1.05966 in the fault), and the run took 50 and 54 s against 150 (`signoff sim signoff/isalna.toml startup` on scratch copies of 7f6451d, extracted).
 
 ## Attempt 2: M3 in six fingers of 20 um
-M3 went from 12 fingers of 10 um to 6 of 20 um, in the same place in the output cell. The added gate resistance, about 15 ohm, sits in series with a bootstrapped gate, a conductance of about 20 uS across the tank against Ld's 4.3 mS. At tt on the extracted core S21 rose 0.1 dB, NF by 0.006 dB, S22 went from -13.10 to -12.86 dB, and the rf run took 205 CPU seconds with four other runs on the machine, against 227 s for 7f6451d's drawing on an idle machine.
+M3 went from 12 fingers of 10 um to 6 of 20 um, in the same place in the output cell. The gate resistance, about 13 ohm against 5 (by the model's rshg of 3 ohm a square and rgo of 40 ohm a finger), sits in series with a bootstrapped gate, a conductance of under 20 uS across the tank against Ld's 4.3 mS. At tt on the extracted core S21 rose 0.1 dB, NF by 0.006 dB, S22 went from -13.10 to -12.86 dB, and the rf run took 205 CPU seconds with four other runs on the machine, against 227 s for 7f6451d's drawing on an idle machine.
 
 ## Attempt 3: M1 and M2 in four fingers of 24 um (failed, reverted)
 On the schematic at tt, M1 and M2 in 4 fingers of 24 um (same width, same drain sharing) gave 0.7 dB more S21 and 0.04 dB less NF than 8 of 12 um, and S11 1 dB higher. The array was redrawn as two units of M1 M2 M2 M1 fingers, 24 um tall, with the replica pair kept at one 12 um finger each at the row's end, and passed DRC and LVS after two fixes (TopMetal1 of the new tank stack under its 1.64 um width, and the replica's dummy gate losing its tie to the taller ring).

@@ -61,7 +61,7 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the detector settles in 40 ns a code.
 
 - One rf run at tt on the extracted core took 3.3 CPU minutes on an idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1`, commit ca61430's drawing), against the plan's 3. The L1 core of a66ff1e, before bank_l2, took 3.1 minutes with the same command on the same machine, against 2.1 when it was committed, so this machine runs the same work about 1.5 times slower (doc/notes/run-cost-l2.md).
-- The whole CI run (`.ci/run` on a clean clone of commit ca61430, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 29 min 10 s on 8 cores and 169.9 CPU minutes (user 168.3 and system 1.7, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands. The budget is not met, and signoff/pending keeps it as an open item with that figure. The run of 5d3144d took 204.5.
+- The whole CI run (`.ci/run` on a clean clone of commit ca61430, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 29 min 10 s on 8 cores and 169.9 CPU minutes (user 168.3 and system 1.7, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands. The budget is not met, and signoff/pending keeps it as an open item. A last CI run on a clean clone of e48d549 (ca61430's code, with documents and a comment changed) ended the same way, with the same figures to the last digit, in 28 min 33 s and 165.8 CPU minutes (user 164.2, system 1.6). The run of 5d3144d took 204.5.
 
 Three attempts are recorded in doc/notes/run-cost-l2.md. The start-up bench now runs one board five times from the dead circuit, in place of five boards in one deck from zero node voltages (28.3 CPU minutes with its fault in the run of 5d3144d, 8.0 in that of ca61430), and M3 is drawn in 6 fingers of 20 um in place of 12 of 10 um. M1 and M2 in 4 fingers of 24 um brought a CI run (4b36a2a) to 137.6 CPU minutes, but the 12 um replica then set 2.33 mA in the cascode against 1.96, since the kit's model gives a 24 um finger 19 to 27% more current per um, and they went back to 8 fingers of 12 um.
 
@@ -125,5 +125,5 @@ Every target that runs Python installs requirements.txt first where an import fa
 
 ## Open items
 
-signoff/pending holds the 'tool:' row for LU.b and the run-cost budget, which the CI run of ca61430 missed (169.9 CPU minutes against 150) after three recorded attempts.
+signoff/pending holds the 'tool:' row for LU.b and the run-cost budget, which the CI runs of ca61430 and e48d549 missed (169.9 and 165.8 CPU minutes against 150) after three recorded attempts.
 

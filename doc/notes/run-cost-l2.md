@@ -27,4 +27,4 @@ Fix: M1 and M2 went back to 8 fingers of 12 um (the drawing and schematic of 7f6
 ## Result
 The CI run of ca61430 (attempts 1 and 2, M1 and M2 in 8 fingers of 12 um) met every row, caught all four faults and took 29 min 10 s and 169.9 CPU minutes: rf 56.9, rf_l2 55.7, model 22.9, twotone and its fault 15.1, start-up and its fault 8.0 (28.3 before), stab 4.7, band_common_short 3.6. The extracted core holds 136 fingers, 22 of them RF. One rf run at tt took 3.3 CPU minutes on the idle machine, against 3.8 for 5d3144d's drawing and 3.1 for a66ff1e's.
 
-The budget stays open with 169.9 as its figure. What is left that keeps the plan and the design whole is small: the L1 unit switches in one 54 um finger in place of two of 27 um (7 plain fingers, about 4% of a core bench, and the switches' off capacitance, which centres the L1 tank, would move), M3 in fewer than 6 fingers (no room above Cout for fingers over 20 um), and a CW-gain transient of 30 ns in place of 40 (about 3% of an rf run). Together they come to about 10 CPU minutes against the 20 needed. The larger levers would break the plan: the rf bench's 10 ps step and eight 40 ns dwells, the RF form on M1, M2 and M3, or the matched 1:8 replica (attempt 3). The same L1 core costs 1.5 times on this machine what it cost when the budget was set, so on the machine that ran a66ff1e's CI the run of ca61430 would take about 113 CPU minutes; that is an estimate from one bench, not a measurement.
+A last CI run of e48d549 (the same code) gave the same figures to the last digit in 165.8 CPU minutes (rf 55.7, rf_l2 55.7, model 20.9), which shows how much the CPU time of one piece of work moves from run to run on this machine. The budget stays open with 165.8 as its best figure. What is left that keeps the plan and the design whole is small: the L1 unit switches in one 54 um finger in place of two of 27 um (7 plain fingers, about 4% of a core bench, and the switches' off capacitance, which centres the L1 tank, would move), M3 in fewer than 6 fingers (no room above Cout for fingers over 20 um), and a CW-gain transient of 30 ns in place of 40 (about 3% of an rf run). Together they come to about 10 CPU minutes against the 20 needed. The larger levers would break the plan: the rf bench's 10 ps step and eight 40 ns dwells, the RF form on M1, M2 and M3, or the matched 1:8 replica (attempt 3). The same L1 core costs 1.5 times on this machine what it cost when the budget was set, so on the machine that ran a66ff1e's CI the run of ca61430 would take about 113 CPU minutes; that is an estimate from one bench, not a measurement.

@@ -88,12 +88,13 @@ def band_argument(argv=None):
     return BANDS[argv[1]]
 
 
-def deck(title, code=3, test=0, amplitude=0.0, tones=None, band=BANDS["l1"]):
+def deck(title, code=3, test=0, amplitude=0.0, tones=None, band=BANDS["l1"], klu=False):
     header, netlist = signoff_files()
     tones = (band.f0,) if tones is None else tones
     # ngspice takes a resistor's own temp= as an offset from tnom, so the 290 K source is set by dtemp.
     source_dtemp = 16.85 - corner_temperature(header)
     nodes = [f"e1_tones"] + [f"e1_tone{index}" for index in range(1, len(tones))] + ["0"]
+    solver = "klu" if klu else "sparse"
     tone_sources = "\n".join(f"v1_tone{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {{amplitude}} {frequency:.8g})"
                               for index, frequency in enumerate(tones))
     return f"""* {title}
@@ -101,6 +102,7 @@ def deck(title, code=3, test=0, amplitude=0.0, tones=None, band=BANDS["l1"]):
 .include "{netlist}"
 .include "{ROOT}/board/coils.spice"
 
+.options {solver}
 .param code={code} test={test} band={band.pin} amplitude={amplitude}
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
 

@@ -28,7 +28,7 @@ TONE_PERIODS = 8
 # Ascending tap levels with a dwell of whole periods each, so every step adds a coherent sine.
 DETECTOR_TAPS_MV = (25.0, 40.0, 63.0, 100.0, 140.0)
 DETECTOR_FIT_MV = (40.0, 100.0)
-DETECTOR_DWELL_PERIODS = 63               # 40 ns, the tester's dwell
+DETECTOR_DWELL_PERIODS = 63               # 40 ns, longer than the tester's dwell so the law sees settled readings
 
 # Noiseless source impedances for the input noise, from near a short to 150 ohm and both reactances.
 NOISE_SOURCES = ((1e-3, 0.0), (50.0, 0.0), (150.0, 0.0), (50.0, -50.0), (20.0, 40.0))

@@ -21,7 +21,10 @@ def main():
     folder = fixture.work_folder()
     emf = measure.available_emf_amplitude(P_IN_DBM, fixture.Z0)
     path = folder / "rf.sp"
-    path.write_text(fixture.deck(f"isalna rf bench, band {band.name}", amplitude=emf, band=band))
+    path.write_text(fixture.deck(f"isalna rf bench, band {band.name}", amplitude=emf, band=band, klu=True))
+    # ngspice refuses .noise under KLU, so the noise runs on a copy of the deck with the Sparse solver.
+    noise_path = folder / "rf_noise.sp"
+    noise_path.write_text(fixture.deck(f"isalna rf bench, band {band.name}, noise", amplitude=emf, band=band))
     session = Session()
     session.source(path)
     session.cmd("save v(p1) v(p2) v(test_out)")
@@ -43,7 +46,7 @@ def main():
 
     # CW GAIN, TEST MODE OFF
     fixture.set_state(session, code, test=0)
-    time = tone_run(session, 40e-9)
+    time = tone_run(session, 30e-9)
     cw_gain = measure.cw_gain_db(time, session.vector("v(p2)"), f0, emf, t_start=20e-9)
 
     # S-PARAMETERS FROM EACH PORT
@@ -51,7 +54,12 @@ def main():
     freq = network.f
     network.write_touchstone(str(folder / "chosen_code"))
 
+    # BEST CODE BY S21 AT F0
+    best, gains = fixture.s21_by_code(session, f0)
+
     # NOISE, AT F0 AND OVER THE PLOT RANGE
+    session.source(noise_path)
+    fixture.set_state(session, code, test=0)
     # ngspice refuses .noise under a save list, so the list is opened up first.
     session.cmd("save all")
     session.run(f"noise v(p2) v1 lin 3 {f0 - 1e6:.8g} {f0 + 1e6:.8g}")
@@ -69,9 +77,6 @@ def main():
     s22_max, _ = measure.band_max(freq, measure.db(network.s[:, 1, 1]), *band.edges)
     f_peak = measure.peak_frequency(freq, np.abs(network.s[:, 1, 0]))
     peak_error, peak_signed = measure.peak_error_pct(f_peak, f0)
-
-    # BEST CODE BY S21 AT F0
-    best, gains = fixture.s21_by_code(session, f0)
 
     figures = {
         "cw_gain_db": cw_gain, "s21_db": s21_f0, "gain_gap_db": abs(cw_gain - s21_f0), "nf_db": nf, "s11_max_db": s11_max, "s22_max_db": s22_max,

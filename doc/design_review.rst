@@ -100,7 +100,7 @@ The plan of isalna was reviewed before any design work by readers who had only t
    * - F16
      - The run-cost budget did not add up. With a second band CI would hold 26 rf runs, about 104 CPU minutes at a 4 minute rf run, against 120 for everything, while the rest already took 76 CPU minutes.
      - medium
-     - Plain devices in wide fingers (293 extracted MOS fingers down to 119) and a detector that settles in 40 ns a code instead of 120 ns. The budget is 90 CPU minutes for one band and 150 for two, with one rf run at tt under 3 minutes.
+     - Plain devices in wide fingers (293 extracted MOS fingers down to 119) and a detector that settles in 40 ns a code instead of 120 ns. With both bands the tester's dwell came down to 35 ns, on a time constant of at most 5 ns (4.8 ns in the detector block at the slowest crossing). The budget is 90 CPU minutes for one band and 150 for two, with one rf run at tt under 3 minutes.
      - The README's table of CPU minutes by bench (doc/cpu_table.py, from the CI run) and the CPU time that .ci/run prints at its end.
    * - F17
      - An L2 two-tone at 1.2266 and 1.2286 GHz is not coherent on the 500 ns record that serves 1.574 and 1.576 GHz. The tones fall between bins, the lower one leaks about -14 dBc into the IM3 bin, and IIP3 would read near -33 dBm and fail iip3_l2.

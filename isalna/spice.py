@@ -25,7 +25,6 @@ _FAILURE_PHRASES = (
     "no such command",
     "is not available or has zero length",
     "cannot recover",
-    "using klu",  # the project runs the Sparse solver only
 )
 _COMMAND_FAILED = re.compile(r"^command '.*' failed", re.IGNORECASE)
 

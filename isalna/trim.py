@@ -2,7 +2,7 @@ import math
 import numbers
 
 # TESTER TIMING
-FILTER_TAU_SECONDS = 6e-9                       # detector output, slowest corner
+FILTER_TAU_SECONDS = 5e-9                       # detector output, slowest corner and crossing
 STEP_SECONDS = 5 * FILTER_TAU_SECONDS + 10e-9   # dwell on each code, reading included
 READING_PERIODS = {"l1": 16, "l2": 12}          # carrier periods averaged at the end of the dwell, about 10 ns
 

@@ -105,6 +105,18 @@ def test_deck_without_end_is_refused(session):
         session.load("* title only\nr1 a 0 50\n")
 
 
+def test_klu_runs_transient_and_ac_but_not_noise():
+    # The rf bench runs its transients and AC sweeps under KLU and its noise on a Sparse copy.
+    code = (f"s = Session(echo=True)\ns.source({str(CASES / 'klu_lpad.sp')!r})\n"
+            "s.run('tran 10p 2n')\ns.run('ac lin 3 1g 2g')\nprint('KLU TRAN AC DONE', flush=True)\n"
+            "s.run('noise v(p2) vs1 lin 3 1g 2g')\n")
+    result = isolated(code)
+    assert "Using KLU" in result.stdout
+    assert "KLU TRAN AC DONE" in result.stdout
+    assert result.returncode != 0
+    assert "SimulationError" in result.stderr and "noise" in result.stderr.lower()
+
+
 def test_failure_lines():
     assert failures(["Circuit: * deck using an undefined parameter", "Warning: vector x not available"]) == []
     assert failures(["Error: circuit not parsed."]) == ["Error: circuit not parsed."]

@@ -66,9 +66,9 @@ Every row is judged at these five corners. The mismatch run draws 8 fixed-seed s
 
 ## Trim and test mode
 
-The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en. It sets each code in turn, waits 40 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 320 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
+The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en. It sets each code in turn, waits 35 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 280 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
 
-The dwell is five times a 6 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 19 to 28 ns of the tone's start in either band, with a time constant of 1.4 to 2.9 ns (rf and rf_l2 benches, extracted).
+The dwell is five times a 5 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic) and with up to 4.8 ns at the crossings (doc/crossings.md). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 19 to 28 ns of the tone's start in either band, with a time constant of 1.4 to 2.9 ns (rf and rf_l2 benches, extracted).
 
 | Corner | L1 chosen code | L1 time constant (ns) | L1 settled to 1% (ns) | L2 chosen code | L2 time constant (ns) | L2 settled to 1% (ns) |
 |---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ The model bench (bench/model.py) fits every value at its own corner on the extra
 - The follower from a current injected at rf_out with the tank held, and from the tank drive.
 - The noise at each band's carrier from the core alone behind five noiseless source impedances (about 0, 50 and 150 ohm, 50 - j50 and 20 + j40 ohm), with silent coils.
 - g2 and g3 of M1 and of the follower from single tones at -38, -34 and -30 dBm on the best-S21 code, reading the first three harmonics at the gate, ls, tank, fo and rf_out with the real loads.
-- The detector law at 40 and 100 mV peak from a stepped tone with test mode on, 40 ns a level as the tester dwells, and its rest level from the operating point. The filter time constant is the 63% rise time of the transistors' reading on the largest step, which includes the ring-up of the input and the tank, so the model's own reading, which rings up too, rises about 2 ns slower (model_tau_ns against tau_ns in the bench's log).
+- The detector law at 40 and 100 mV peak from a stepped tone with test mode on, 40 ns a level, longer than the tester's dwell so that the law is fitted on settled readings, and its rest level from the operating point. The filter time constant is the 63% rise time of the transistors' reading on the largest step, which includes the ring-up of the input and the tank, so the model's own reading, which rings up too, rises about 2 ns slower (model_tau_ns against tau_ns in the bench's log).
 
 The bench then finds the best-S21 code on the transistors by AC, drives the model's trim pins to it and compares. The detector readings are compared at 25, 63 and 140 mV peak with the model driven to the transistors' tap amplitude, so the model's gain error is counted once, in model_s21. The twotone bench (bench/twotone.py) makes the same fit without the detector and noise, which a two-tone with test mode off does not use, and runs the model's coherent two-tone at 1.574 and 1.576 GHz, -35 dBm a tone.
 

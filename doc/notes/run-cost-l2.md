@@ -24,6 +24,21 @@ Cause: the kit's PSP model gives a 24 um NMOS finger 19 to 27% more current per 
 
 Fix: M1 and M2 went back to 8 fingers of 12 um (the drawing and schematic of 7f6451d), and the cascode reads 1.96 mA again at tt (`signoff sim signoff/isalna.toml dc --corner tt`, extracted). Attempts 1 and 2 stay.
 
+## Attempt 4: a 35 ns dwell, a 30 ns CW-gain run and KLU for the rf transients
+The dwell of 40 ns a code was five times the plan's ceiling of 6 ns on the filter time constant, plus the 10 ns reading. On the extracted core the time constant came out at 1.4 to 2.9 ns at the five corners.
+
+A scratch run of rf and rf_l2 at the five corners and in the eight samples of 970e425 (`signoff sim signoff/isalna.toml rf rf_l2 -j 8`) kept its 40 ns records and also took each reading over the window that ends at 30 ns. Every one of the 26 runs chose the same code as at 40 ns, every reading was within 1.65 mV of the one at 40 ns (slow_cold L1, the reading still easing down from a small overshoot), and every contrast within 1.0 mV. The CW gain read over 20 to 30 ns was within 0.002 dB of that over 20 to 40 ns.
+
+A 30 ns dwell (five times 4 ns plus 10 ns) then failed at two of the four crossings (`make crossings` on a scratch copy). At ff_high_cold_wcs and ss_high_hot_wcs the rf bench stopped with "the output has not settled within 0.01 of its step by the record's end". An 80 ns run of code 1 at those crossings showed why: at the onset of the tone the detector's gate and bias nodes move up by about 0.8 mV and return with a time constant near 5 ns, so the reading overshoots by 3 to 4% of its rise and is still falling over the last 10 ns of a 30 ns dwell. The detector block alone gives 4.8 ns at ff_high_cold_wcs (detector sweep, schematic), against 3.7 ns at the slowest sign-off corner.
+
+Fix: the dwell is five times 5 ns plus 10 ns, 35 ns a code, which covers the slowest crossing. The CW-gain transient is 30 ns long and read over its last 10 ns.
+
+The rest came from the solver. ngspice's KLU solver ran one rf run at tt in 178 s against 195 s with the Sparse solver (the two runs side by side on the idle machine), with the same figures to every printed digit. ngspice refuses .noise under KLU (the kit's notes warn against KLU for that reason), so the rf bench now writes two copies of its deck: the trim, the CW gain and the AC runs use the one with KLU, and the noise runs on the Sparse copy. A noise analysis under KLU stops with an error, and tests/test_spice.py checks that the session raises on it.
+
+With the three changes, a scratch run of rf and rf_l2 at every corner and sample (same command) met every row of the two benches. S21, NF, S11, S22 and the peak were the same to every printed digit as in the CI run of e48d549, every chosen code the same, every reading within 0.64 mV and every contrast within 0.39 mV. rf and rf_l2 took 42.3 and 42.8 CPU minutes against 55.7 and 55.7 in that CI run.
+
+The model bench keeps its 40 ns levels. With 30 ns levels its model_detector figure rose from 0.28 to 0.67 at slow_cold (limit 1), since the model's reading rises about 2 ns slower than the transistors', and the law is better fitted on settled readings.
+
 ## Result
 The CI run of ca61430 (attempts 1 and 2, M1 and M2 in 8 fingers of 12 um) met every row, caught all four faults and took 29 min 10 s and 169.9 CPU minutes: rf 56.9, rf_l2 55.7, model 22.9, twotone and its fault 15.1, start-up and its fault 8.0 (28.3 before), stab 4.7, band_common_short 3.6. The extracted core holds 136 fingers, 22 of them RF. One rf run at tt took 3.3 CPU minutes on the idle machine, against 3.8 for 5d3144d's drawing and 3.1 for a66ff1e's.
 

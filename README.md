@@ -14,7 +14,7 @@ The second band is a mode of the same core. The band pin closes an 800 um NMOS s
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the application circuit of each band, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the sign-off run in CI on commit ca61430 (`.ci/run` on a clean clone with ../shared beside it and an empty HOME). Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot. L1 is 1.57542 GHz with band low and the 17 nH Lg. L2 is 1.22760 GHz with band high and the 29 nH Lg, its rows (named with _l2) held to the L1 limits, with S11 and S22 over 1.2174 to 1.2378 GHz and the two tones at 1.2260 and 1.2280 GHz.
+The datasheet (doc/datasheet.md) gives the pins, the application circuit of each band, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the sign-off run in CI on commit cd33bbc (`.ci/run` on a clean clone with ../shared beside it and an empty HOME). Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot. L1 is 1.57542 GHz with band low and the 17 nH Lg. L2 is 1.22760 GHz with band high and the 29 nH Lg, its rows (named with _l2) held to the L1 limits, with S11 and S22 over 1.2174 to 1.2378 GHz and the two tones at 1.2260 and 1.2280 GHz.
 
 | Row | Limit | L1 tt | L1 worst corner | L1 mismatch | L2 tt | L2 worst corner | L2 mismatch | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: l
 | bank | 115.6 x 200 um | Three columns. The L1 bank: seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them. bank_l2: its seven units in the same order beside them, each switch one 27 um finger returned to a common node on Metal4, which runs down to the two fixed MIMs and over the band switch (8 upright fingers of 100 um, source straps to the vss planes on both sides). The trim and band decoupling MIMs, each with a via stack to its own line at the right edge |
 | output | 76 x 200 um | M3 in 6 fingers of 20 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3. The buffer and the detector each sit in a tie ring |
 
-In the CI run of ca61430, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 136 MOS fingers (84 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150, 22 of them in the kit's RF form (M1 8, M2 8, M3 6). bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
+In the CI run of cd33bbc, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 136 MOS fingers (84 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150, 22 of them in the kit's RF form (M1 8, M2 8, M3 6). bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
 
 The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. Every metal is then blocked over at least 99.8% of the core, the rest being Magic's clearance round the pins. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
 
@@ -58,31 +58,31 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 
 ## Run cost
 
-Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the detector settles in 40 ns a code.
+Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the tester dwells 35 ns a code.
 
-- One rf run at tt on the extracted core took 3.3 CPU minutes on an idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1`, commit ca61430's drawing), against the plan's 3. The L1 core of a66ff1e, before bank_l2, took 3.1 minutes with the same command on the same machine, against 2.1 when it was committed, so this machine runs the same work about 1.5 times slower (doc/notes/run-cost-l2.md).
-- The whole CI run (`.ci/run` on a clean clone of commit ca61430, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 29 min 10 s on 8 cores and 169.9 CPU minutes (user 168.3 and system 1.7, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands. The budget is not met, and signoff/pending keeps it as an open item. A last CI run on a clean clone of e48d549 (ca61430's code, with documents and a comment changed) ended the same way, with the same figures to the last digit, in 28 min 33 s and 165.8 CPU minutes (user 164.2, system 1.6). The run of 5d3144d took 204.5.
+- One rf run at tt on the extracted core took 2.4 CPU minutes (142 s) on an idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1` in the CI clone of commit cd33bbc), against the plan's 3.
+- The whole CI run (`.ci/run` on a clean clone of commit cd33bbc, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 22 min 2 s on 8 cores and 135.3 CPU minutes (user 133.8 and system 1.5, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands.
 
-Three attempts are recorded in doc/notes/run-cost-l2.md. The start-up bench now runs one board five times from the dead circuit, in place of five boards in one deck from zero node voltages (28.3 CPU minutes with its fault in the run of 5d3144d, 8.0 in that of ca61430), and M3 is drawn in 6 fingers of 20 um in place of 12 of 10 um. M1 and M2 in 4 fingers of 24 um brought a CI run (4b36a2a) to 137.6 CPU minutes, but the 12 um replica then set 2.33 mA in the cascode against 1.96, since the kit's model gives a 24 um finger 19 to 27% more current per um, and they went back to 8 fingers of 12 um.
+The budget was first missed with the second band (204.5 CPU minutes in the CI run of 5d3144d), and four attempts are recorded in doc/notes/run-cost-l2.md. The start-up bench runs one board five times from the dead circuit, in place of five boards in one deck from zero node voltages, and M3 is drawn in 6 fingers of 20 um in place of 12 of 10 um (169.9 CPU minutes in the CI run of ca61430). M1 and M2 in 4 fingers of 24 um were tried and went back to 8 of 12 um, since the 12 um replica then set 2.33 mA in the cascode against 1.96. The tester's dwell came down from 40 to 35 ns a code, five times the slowest crossing's 4.8 ns detector time constant (rounded up to 5 ns) plus the 10 ns reading, and the CW-gain transient from 40 to 30 ns. The rf bench runs its transients and AC sweeps under ngspice's KLU solver and its noise on a copy of the deck with the Sparse solver, because ngspice refuses .noise under KLU. Against the CI run of e48d549 (165.8 CPU minutes), every figure but the CW gain and the readings was the same to the last digit, the CW gain moved by under 0.001 dB and the detector contrast by under 0.3 mV. A 30 ns dwell failed two of the crossings, where the reading had not settled by the dwell's end (doc/crossings.md).
 
-CPU minutes by bench in the run of ca61430, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
+CPU minutes by bench in the CI run of cd33bbc, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| isalna | rf | 13 | 56.9 |
-| isalna | rf_l2 | 13 | 55.7 |
-| isalna | model | 5 | 22.9 |
-| isalna | twotone | 5 | 8.0 |
-| isalna | fault sink_mirror_slip (twotone) | 5 | 7.1 |
-| isalna | stab | 5 | 4.7 |
-| isalna | startup | 5 | 4.5 |
-| isalna | fault band_common_short (rf) | 1 | 3.6 |
-| isalna | fault start_release_open (startup) | 5 | 3.5 |
+| isalna | rf_l2 | 13 | 43.6 |
+| isalna | rf | 13 | 39.0 |
+| isalna | model | 5 | 21.0 |
+| isalna | fault sink_mirror_slip (twotone) | 5 | 7.2 |
+| isalna | twotone | 5 | 6.9 |
+| isalna | stab | 5 | 4.2 |
+| isalna | fault start_release_open (startup) | 5 | 3.6 |
+| isalna | startup | 5 | 3.6 |
+| isalna | fault band_common_short (rf) | 1 | 2.9 |
 | isalna | dc | 2 | 0.5 |
 | isalna_core | dc | 1 | 0.2 |
-| all | simulation | | 167.8 |
+| all | simulation | | 132.7 |
 
-The rf and rf_l2 benches are two thirds of the cost, each run being the eight trim transients of 40 ns at a 10 ps step and the CW-gain transient (92% of a run, timed analysis by analysis), the AC runs and the noise. With eight runs sharing the machine each took 4.1 to 4.6 CPU minutes.
+The rf and rf_l2 benches are about 60% of the cost, each run being the eight trim transients of 35 ns at a 10 ps step and the CW-gain transient, the AC runs and the noise. With eight runs sharing the machine each took 2.9 to 3.6 CPU minutes.
 
 All four planted faults were caught in that run: the start-up that never releases failed the startup row at every corner (1.06 to 1.99), the starved follower sink failed the iip3 row on the model at slow_cold (-20.57 dBm) and fast_cold, the slip in the bank order failed LVS, and the second bank's common node tied to vss (tests/faults/band_common_short.patch, schematic and layout alike) failed function_tt at 6.27 dB. With M3 in 6 fingers the sink fault now fails iip3 at two corners, where with 12 it failed at fast_cold alone by 0.13 dB; the iip3 figures of the fault-free core moved by under 0.4 dB.
 
@@ -125,5 +125,5 @@ Every target that runs Python installs requirements.txt first where an import fa
 
 ## Open items
 
-signoff/pending holds the 'tool:' row for LU.b and the run-cost budget, which the CI runs of ca61430 and e48d549 missed (169.9 and 165.8 CPU minutes against 150) after three recorded attempts.
+signoff/pending holds the 'tool:' row for LU.b.
 

@@ -2,7 +2,7 @@
 
 isalna is a low-noise amplifier hard macro for the GNSS L1 band at 1.57542 GHz and, with its band pin high, the GPS L2 band at 1.22760 GHz, drawn in sg13_lv MOS devices of IHP SG13G2 for a 1.2 V supply. It takes a 50 ohm antenna feed through an external gate coil and drives 50 ohm from a source follower. A 3-bit capacitor bank trims the output tank, and a detector lets a production tester find the right code with a CW source and a voltmeter. The core is 271.6 um by 200 um.
 
-Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3 and the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner. Unless a row says otherwise, figures come from the sign-off run in CI on commit ca61430 (`.ci/run` on a clean clone, which runs `signoff run` whole on signoff/isalna.toml and signoff/isalna_core.toml). That run met every row, caught all four planted faults and ended SIGNOFF PASS on both configurations.
+Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3 and the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner. Unless a row says otherwise, figures come from the sign-off run in CI on commit cd33bbc (`.ci/run` on a clean clone, which runs `signoff run` whole on signoff/isalna.toml and signoff/isalna_core.toml). That run met every row, caught all four planted faults and ended SIGNOFF PASS on both configurations.
 
 ## Block diagram
 
@@ -68,19 +68,19 @@ Every row is judged at these five corners. The mismatch run draws 8 fixed-seed s
 
 The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en. It sets each code in turn, waits 35 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 280 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
 
-The dwell is five times a 5 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic) and with up to 4.8 ns at the crossings (doc/crossings.md). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to 1% within 19 to 28 ns of the tone's start in either band, with a time constant of 1.4 to 2.9 ns (rf and rf_l2 benches, extracted).
+The dwell is five times a 5 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic) and with up to 4.8 ns at the crossings (doc/crossings.md). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to within 1% of the dwell's reading 19 to 25 ns after the tone's start in either band, with a time constant of 1.4 to 3.1 ns (rf and rf_l2 benches, extracted). The four crossings, where the reading settles by 25.5 ns at the latest, are in doc/crossings.md.
 
 | Corner | L1 chosen code | L1 time constant (ns) | L1 settled to 1% (ns) | L2 chosen code | L2 time constant (ns) | L2 settled to 1% (ns) |
 |---|---|---|---|---|---|---|
-| tt | 3 | 1.8 | 24.1 | 3 | 2.0 | 24.7 |
-| slow_cold | 1 | 2.1 | 27.2 | 1 | 2.4 | 27.5 |
-| slow_hot | 1 | 2.7 | 26.5 | 1 | 2.9 | 21.2 |
-| fast_cold | 4 | 1.4 | 19.5 | 5 | 1.7 | 19.9 |
-| fast_hot | 4 | 1.7 | 19.7 | 5 | 1.9 | 20.3 |
+| tt | 3 | 1.8 | 23.2 | 3 | 2.1 | 23.4 |
+| slow_cold | 1 | 2.2 | 24.8 | 1 | 2.4 | 23.9 |
+| slow_hot | 1 | 2.8 | 20.0 | 1 | 3.1 | 21.7 |
+| fast_cold | 4 | 1.4 | 19.5 | 5 | 1.7 | 19.7 |
+| fast_hot | 4 | 1.7 | 19.7 | 5 | 1.9 | 19.8 |
 
 The readings, their ripple at the carrier and at twice it, and the contrast of every corner and sample are in doc/trim-run.md.
 
-The detector passes the carrier itself to test_out, about 0.2 to 0.6 mV peak, so a reading over a part period would carry part of it. The mean over whole periods removes it, and the rf bench prints the ripple at the carrier and at twice it beside every reading.
+The detector passes the carrier itself to test_out, 0.2 to 1.1 mV peak on the chosen code at the corners and in the samples of both bands, so a reading over a part period would carry part of it. The mean over whole periods removes it, and the rf bench prints the ripple at the carrier and at twice it beside every reading.
 
 With test_en low the detector is switched off and test_out floats. In test mode the detector draws a further 72 uA at tt and up to 110 uA at fast_hot (`make currents`, extracted). The reading sits about 680 mV with no RF and rises about with the square of the tap amplitude: in the CI run of a66ff1e, before bank_l2, at tt by 10.7 mV at 24.7 mV peak, 63.4 mV at 61.4 mV and 242.7 mV at 126.2 mV (model bench, extracted).
 
@@ -113,7 +113,7 @@ The trim run on the extracted transistors at every corner and in the mismatch sa
 | gain_agreement, gain_agreement_l2 | CW gain from the transient against S21 from AC, on the chosen code | at most 1 dB | 0.346 dB |  |  | 0.213 dB |  |  | extracted |
 | model_nf, model_nf_l2 | model NF at 1.57542 GHz against the transistors on the best-S21 code | at most 0.5 dB | 0.000171 dB | 0.0158 dB (fast_hot) |  | 0.00542 dB | 0.0165 dB (fast_hot) |  | model and extracted |
 | model_detector | worst model detector reading rise at 25, 63 and 140 mV peak against the transistors, over the larger of 10% and 2 mV | at most 1 | 0.356 | 0.356 (tt) |  |  |  |  | model and extracted |
-| detector_contrast, detector_contrast_l2 | chosen code's detector reading over the highest reading two or more codes away | at least 1 mV | 30.0 mV | 30.0 mV (tt) | 27.9 to 34.0 mV | 39.2 mV | 23.1 mV (slow_hot) | 36.5 to 44.3 mV | extracted |
+| detector_contrast, detector_contrast_l2 | chosen code's detector reading over the highest reading two or more codes away | at least 1 mV | 30.1 mV | 30.1 mV (tt) | 28.0 to 34.1 mV | 39.4 mV | 23.2 mV (slow_hot) | 36.7 to 44.5 mV | extracted |
 
 L1 is 1.57542 GHz with band low, and L2 is 1.22760 GHz with band high and the L2 board's Lg. Each L2 figure is that of the row named with _l2, under the L1 row's limit, with S11 and S22 taken over 1.2174 to 1.2378 GHz. The worst corner is the one nearest the limit, and the mismatch columns give the range over the 8 fixed-seed samples at tt.
 <!-- end of rows table -->

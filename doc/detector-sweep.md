@@ -27,4 +27,4 @@ Readings are in mV. The reading rises with amplitude at every step at every corn
 
 The time constant is read on a step from 0 to 63 mV, from the slope between 30% and 3% of the step left, and the settling on steps both ways. The slowest corner, slow_hot, gives 3.7 ns, and the slowest crossing, ff_high_cold_wcs, 4.8 ns (doc/crossings.md), against the 5 ns that the tester's dwell of 35 ns a code is built on (5 time constants plus 10 ns). The ripple is the peak of what the carrier leaves on test_out over the 16 periods, 0.5 to 0.8 mV at 63 mV; the mean over whole periods removes it from the reading. The rf bench prints the ripple at the carrier and at twice it beside every reading, on the extracted core.
 
-In the circuit the tone reaches the detector through the input network and the tank, which ring up first. On the extracted core the chosen code's reading settles to 1% in 18 to 28 ns from the tone's start at the five corners, with a time constant of 2.8 to 4.3 ns, and the carrier leaves 0.2 to 0.6 mV at f0 and under 0.11 mV at twice it on that reading (the rf bench's reading_settle_ns, reading_tau_ns and ripple figures in the CI run of commit a66ff1e, tabled in the datasheet).
+In the circuit the tone reaches the detector through the input network and the tank, which ring up first. On the extracted core the chosen code's reading settles to within 1% of the dwell's reading 19 to 25 ns after the tone's start at the five corners in either band, with a time constant of 1.4 to 3.1 ns, and the carrier leaves 0.2 to 1.1 mV at f0 and under 0.17 mV at twice it on that reading at the corners and in the samples (the rf and rf_l2 benches' reading_settle_ns, reading_tau_ns and ripple figures in the CI run of commit cd33bbc, tabled in the datasheet).

@@ -29,7 +29,7 @@ The dwell of 40 ns a code was five times the plan's ceiling of 6 ns on the filte
 
 A scratch run of rf and rf_l2 at the five corners and in the eight samples of 970e425 (`signoff sim signoff/isalna.toml rf rf_l2 -j 8`) kept its 40 ns records and also took each reading over the window that ends at 30 ns. Every one of the 26 runs chose the same code as at 40 ns, every reading was within 1.65 mV of the one at 40 ns (slow_cold L1, the reading still easing down from a small overshoot), and every contrast within 1.0 mV. The CW gain read over 20 to 30 ns was within 0.002 dB of that over 20 to 40 ns.
 
-A 30 ns dwell (five times 4 ns plus 10 ns) then failed at two of the four crossings (`make crossings` on a scratch copy). At ff_high_cold_wcs and ss_high_hot_wcs the rf bench stopped with "the output has not settled within 0.01 of its step by the record's end". An 80 ns run of code 1 at those crossings showed why: at the onset of the tone the detector's gate and bias nodes move up by about 0.8 mV and return with a time constant near 5 ns, so the reading overshoots by 3 to 4% of its rise and is still falling over the last 10 ns of a 30 ns dwell. The detector block alone gives 4.8 ns at ff_high_cold_wcs (detector sweep, schematic), against 3.7 ns at the slowest sign-off corner.
+A 30 ns dwell (five times 4 ns plus 10 ns) then failed at two of the four crossings (`make crossings` on a scratch copy). At ff_high_cold_wcs and ss_high_hot_wcs the rf bench stopped with "the output has not settled within 0.01 of its step by the record's end". An 80 ns run of code 1 at those crossings showed why: 20 ns after the tone starts, the detector's gate and bias nodes still sit 0.8 to 0.9 mV above their final level and return with a time constant near 5 ns, so the reading overshoots by 3 to 4% of its rise and is still falling over the last 10 ns of a 30 ns dwell. The detector block alone gives 4.8 ns at ff_high_cold_wcs (detector sweep, schematic), against 3.7 ns at the slowest sign-off corner.
 
 Fix: the dwell is five times 5 ns plus 10 ns, 35 ns a code, which covers the slowest crossing. The CW-gain transient is 30 ns long and read over its last 10 ns.
 
@@ -40,6 +40,6 @@ With the three changes, a scratch run of rf and rf_l2 at every corner and sample
 The model bench keeps its 40 ns levels. With 30 ns levels its model_detector figure rose from 0.28 to 0.67 at slow_cold (limit 1), since the model's reading rises about 2 ns slower than the transistors', and the law is better fitted on settled readings.
 
 ## Result
-The CI run of ca61430 (attempts 1 and 2, M1 and M2 in 8 fingers of 12 um) met every row, caught all four faults and took 29 min 10 s and 169.9 CPU minutes: rf 56.9, rf_l2 55.7, model 22.9, twotone and its fault 15.1, start-up and its fault 8.0 (28.3 before), stab 4.7, band_common_short 3.6. The extracted core holds 136 fingers, 22 of them RF. One rf run at tt took 3.3 CPU minutes on the idle machine, against 3.8 for 5d3144d's drawing and 3.1 for a66ff1e's.
+The CI run of ca61430 (attempts 1 and 2, M1 and M2 in 8 fingers of 12 um) met every row, caught all four faults and took 29 min 10 s and 169.9 CPU minutes, and a CI run of e48d549 (the same code) gave the same figures in 165.8. The extracted core holds 136 fingers, 22 of them RF.
 
-A last CI run of e48d549 (the same code) gave the same figures to the last digit in 165.8 CPU minutes (rf 55.7, rf_l2 55.7, model 20.9), which shows how much the CPU time of one piece of work moves from run to run on this machine. The budget stays open with 165.8 as its best figure. What is left that keeps the plan and the design whole is small: the L1 unit switches in one 54 um finger in place of two of 27 um (7 plain fingers, about 4% of a core bench, and the switches' off capacitance, which centres the L1 tank, would move), M3 in fewer than 6 fingers (no room above Cout for fingers over 20 um), and a CW-gain transient of 30 ns in place of 40 (about 3% of an rf run). Together they come to about 10 CPU minutes against the 20 needed. The larger levers would break the plan: the rf bench's 10 ps step and eight 40 ns dwells, the RF form on M1, M2 and M3, or the matched 1:8 replica (attempt 3). The same L1 core costs 1.5 times on this machine what it cost when the budget was set, so on the machine that ran a66ff1e's CI the run of ca61430 would take about 113 CPU minutes; that is an estimate from one bench, not a measurement.
+With attempt 4 the CI run of cd33bbc (`.ci/run` on a clean clone, ../shared beside it, empty HOME) met every row, caught all four faults and took 22 min 2 s and 135.3 CPU minutes, against the plan's 150: rf 39.0, rf_l2 43.6, model 21.0. Every figure but the CW gain and the detector readings was the same to the last digit as in the run of e48d549. The CW gain moved by under 0.001 dB and the contrast by under 0.3 mV. One rf run at tt took 2.4 CPU minutes (142 s) on the idle machine, against the plan's 3. The crossings met every row with the 35 ns dwell (doc/crossings.md).

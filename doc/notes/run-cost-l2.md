@@ -33,7 +33,7 @@ A 30 ns dwell (five times 4 ns plus 10 ns) then failed at two of the four crossi
 
 Fix: the dwell is five times 5 ns plus 10 ns, 35 ns a code, which covers the slowest crossing. The CW-gain transient is 30 ns long and read over its last 10 ns.
 
-The rest came from the solver. ngspice's KLU solver ran one rf run at tt in 178 s against 195 s with the Sparse solver (the two runs side by side on the idle machine), with the same figures to every printed digit. ngspice refuses .noise under KLU (the kit's notes warn against KLU for that reason), so the rf bench now writes two copies of its deck: the trim, the CW gain and the AC runs use the one with KLU, and the noise runs on the Sparse copy. A noise analysis under KLU stops with an error, and tests/test_spice.py checks that the session raises on it.
+The rest came from the solver. ngspice's KLU solver ran one rf run at tt in 178 s against 195 s with the Sparse solver (the two runs side by side on the idle machine), with the same figures to every printed digit. ngspice refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the rf bench now writes two copies of its deck: the trim, the CW gain and the AC runs use the one with KLU, and the noise runs on the Sparse copy. A noise analysis under KLU stops with an error, and tests/test_spice.py checks that the session raises on it.
 
 With the three changes, a scratch run of rf and rf_l2 at every corner and sample (same command) met every row of the two benches. S21, NF, S11, S22 and the peak were the same to every printed digit as in the CI run of e48d549, every chosen code the same, every reading within 0.64 mV and every contrast within 0.39 mV. rf and rf_l2 took 42.3 and 42.8 CPU minutes against 55.7 and 55.7 in that CI run.
 

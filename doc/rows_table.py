@@ -37,10 +37,14 @@ def values(folder):
     with path.open() as stream:
         for line in csv.DictReader(stream):
             try:
-                table.setdefault(line["row"], {})[place(line["where"])] = float(line["value"])
-                netlists.setdefault(line["row"], set()).add(line["netlist"])
+                row, where, value = line["row"], place(line["where"]), float(line["value"])
+                netlists.setdefault(row, set()).add(line["netlist"])
             except (KeyError, TypeError, ValueError):
                 raise ValueError(f"{path}: unreadable line {line}") from None
+            # A row swept over its at settings would file several values under one place.
+            if where in table.setdefault(row, {}):
+                raise ValueError(f"{path}: row {row} has more than one value at {where}")
+            table[row][where] = value
     if not table:
         raise ValueError(f"{path} holds no values")
     return table, netlists

@@ -70,6 +70,14 @@ def test_place_drops_the_settings_of_an_at_table():
     assert rows_table.place("tt sample 3") == "tt sample 3"
 
 
+def test_values_refuse_two_values_at_one_place(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text(path.read_text() + "dc_power,tt band=0,5.0,x,configured\n")
+    with pytest.raises(ValueError):
+        rows_table.values(tmp_path)
+
+
 def test_table_fails_on_a_missing_row(tmp_path):
     write_run(tmp_path, skip={"iip3"})
     with pytest.raises(ValueError):

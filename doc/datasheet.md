@@ -80,7 +80,7 @@ The dwell is five times a 5 ns time constant plus 10 ns. The detector block alon
 
 The readings, their ripple at the carrier and at twice it, and the contrast of every corner and sample are in doc/trim-run.md.
 
-The detector passes the carrier itself to test_out, 0.2 to 1.1 mV peak on the chosen code at the corners and in the samples of both bands, so a reading over a part period would carry part of it. The mean over whole periods removes it, and the rf bench prints the ripple at the carrier and at twice it beside every reading.
+The detector passes the carrier itself to test_out, 0.2 to 1.1 mV peak on the chosen code at the corners and in the samples of both bands (rf and rf_l2 benches, extracted), so a reading over a part period would carry part of it. The mean over whole periods removes it, and the rf bench prints the ripple at the carrier and at twice it beside every reading.
 
 With test_en low the detector is switched off and test_out floats. In test mode the detector draws a further 72 uA at tt and up to 110 uA at fast_hot (`make currents`, extracted). The reading sits about 680 mV with no RF and rises about with the square of the tap amplitude: in the CI run of a66ff1e, before bank_l2, at tt by 10.7 mV at 24.7 mV peak, 63.4 mV at 61.4 mV and 242.7 mV at 126.2 mV (model bench, extracted).
 

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vg1 vg4
+.subckt bias vdd vss en vg1 vg4
 
 * CONSTANT-GM CORE
 xunit unit_drain ngate vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; M1 length, one 4 um finger at 35.6 uA

@@ -1,4 +1,4 @@
-.subckt detector vdd vss sense test_en test_out
+.subckt detector vdd vss sense test_en en test_out
 
 * ENABLE INVERTER
 xinvn en_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives switch gates only

@@ -1,5 +1,6 @@
 isalna dc bench, at rest with test mode off
 .include ../board/coils.spice
+.include ../board/package.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -7,14 +8,14 @@ vdd vdd 0 {vdd}
 * PORTS, TERMINATED
 r1 p1 0 50
 xlg p1 rf_in coil_lg
-r2 rf_out 0 50
+r2 p2 0 50
 
 * BOARD COILS, CASCODE CURRENT SENSED IN LS
 xls ls ls_return coil_ls
 vcascode ls_return 0 0
 xld vdd tank coil_ld
 
-* HOST PINS, CODE 3, TEST MODE OFF, BAND FROM ITS PARAMETER
+* HOST PINS, CODE 3, TEST MODE OFF, ENABLED, BAND FROM ITS PARAMETER
 .param band=0
 vtrim0 trim0_host 0 {vdd}
 rtrim0 trim0_host trim0 1k
@@ -26,10 +27,14 @@ vband band_host 0 {vdd*band}
 rband band_host band 1k
 vtest test_host 0 0
 rtest test_host test_en 1k
+ven en_host 0 {vdd}
+ren en_host en 1k
 rmeter test_out 0 10meg
 cmeter test_out 0 1p
 
-xdut vdd 0 rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out isalna_core
+* DIE IN ITS PACKAGE
+xpackage vdd p2 vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en package
+xdut vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en isalna_core
 
 * Idle current is taken from a transient, since a failed operating point would pass unseen.
 .tran 0.1n 300n

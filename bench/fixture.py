@@ -1,4 +1,4 @@
-"""The test fixture around isalna_core: ports, board coils, host pins and the tester's voltmeter."""
+"""The test fixture around isalna_core: package, ports, board coils, host pins and the tester's voltmeter."""
 
 import os
 import resource
@@ -29,6 +29,11 @@ BANDS = {
 }
 
 
+# The die in its package, whose wires all scale with the parameter wire
+DIE = """* DIE IN ITS PACKAGE
+xpackage vdd p2 vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en package wire={wire}
+xdut vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en isalna_core"""
+
 HOST_PINS = """* HOST PINS THROUGH 1 KOHM
 vtrim0 trim0_host 0 {vdd*bit0}
 rtrim0 trim0_host trim0 1k
@@ -40,6 +45,8 @@ vband band_host 0 {vdd*band}
 rband band_host band 1k
 vtest test_host 0 {vdd*test}
 rtest test_host test_en 1k
+ven en_host 0 {vdd*en}
+ren en_host en 1k
 
 * TESTER VOLTMETER
 rmeter test_out 0 10meg
@@ -101,9 +108,10 @@ def deck(title, code=3, test=0, amplitude=0.0, tones=None, band=BANDS["l1"], klu
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/board/coils.spice"
+.include "{ROOT}/board/package.spice"
 
 .options {solver}
-.param code={code} test={test} band={band.pin} amplitude={amplitude}
+.param code={code} test={test} band={band.pin} amplitude={amplitude} en=1 wire=1
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
 
 * SUPPLY
@@ -124,7 +132,7 @@ xls ls 0 coil_ls f={band.f0:.8g}
 xld vdd tank coil_ld f={band.f0:.8g}
 
 {HOST_PINS}
-xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 band test_en test_out isalna_core
+{DIE}
 .end
 """
 

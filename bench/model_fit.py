@@ -100,8 +100,9 @@ xlg p1 rf_node {band.gate_coil}"""
 .include "{header}"
 {netlist_line}
 .include "{fixture.ROOT}/board/coils.spice"
+.include "{fixture.ROOT}/board/package.spice"
 
-.param code={code} test={test} band={band.pin} amplitude=0 {steps}
+.param code={code} test={test} band={band.pin} amplitude=0 en=1 wire=1 {steps}
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
 
 * SUPPLY

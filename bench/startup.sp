@@ -1,11 +1,13 @@
 isalna start-up bench, supply ramps against a forced-on reference
 .include ../board/coils.spice
+.include ../board/package.spice
 
 * ONE MACRO ON ITS BOARD
-* Ports terminated, code 3, test mode off, cascode current sensed in the Ls return.
+* In its package, ports terminated, code 3, test mode off, en tied to the supply, cascode current
+* sensed in the Ls return.
 r1 p1 0 50
 xlg p1 rf_in coil_lg
-r2 rf_out 0 50
+r2 p2 0 50
 xls ls ls_return coil_ls
 vcascode ls_return 0 0
 xld supply tank coil_ld
@@ -14,8 +16,10 @@ rtrim1 supply trim1 1k
 rtrim2 0 trim2 1k
 rband 0 band 1k
 rtest 0 test_en 1k
+ren supply en 1k
 rmeter test_out 0 10meg
-xdut supply 0 rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out isalna_core
+xpackage supply p2 vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en package
+xdut vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en isalna_core
 
 * SUPPLY
 * One board, run once for each supply. The five supplies are in series and only the run's own is

@@ -73,7 +73,8 @@ def _tone_sources(f0, tones=None):
 def deck(title, dut, band=L1, code=3, test=0, include_netlist=True, quiet_noise=False, tones=None):
     """The fixture of one band with an ammeter at each RF pin, current injection at rf_in, tank and
     rf_out, and a switchable hold of the tank at AC ground. dut is the instance line on the pins
-    vdd vss rf_in ls tank rf_out(p2) trim0 trim1 trim2 band test_en test_out.
+    vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en, inside the package,
+    whose board side of rf_out is the port p2.
 
     With quiet_noise the source is a noiseless impedance driven by vns, and the coils are silent,
     so a noise analysis sees the core alone.
@@ -114,9 +115,9 @@ iin 0 rf_node dc 0 ac 0
 vam_in rf_node rf_in dc 0
 
 * PORT 2, NOISELESS LOAD
-vam_out p2 p2_node dc 0
-iout 0 p2_node dc 0 ac 0
-r2 p2_node e2 {Z0} noisy=0
+vam_out rf_out out_node dc 0
+iout 0 out_node dc 0 ac 0
+r2 p2 e2 {Z0} noisy=0
 v2 e2 0 dc 0 ac 0
 
 * BOARD COILS
@@ -132,12 +133,15 @@ rhold tank_node tank_hold 1e12 noisy=0
 chold tank_hold vdd 1
 
 {fixture.HOST_PINS}
+* PACKAGE
+* Its pads sit outside the ammeters, so the fit sees the die alone and the model is packaged alike.
+xpackage vdd p2 vdd_die vss_die rf_node ls_node tank_node out_node trim0 trim1 trim2 band test_en test_out en package wire={{wire}}
 {dut}
 .end
 """
 
 
-CORE = "xdut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 band test_en test_out isalna_core"
+CORE = "xdut vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en isalna_core"
 
 
 def core_session(folder, name):
@@ -156,7 +160,7 @@ def source_core(session, folder, name, band):
 
 def model_card(params):
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return f".model isalna_model isalna {values}\nndut vdd 0 rf_in ls tank p2 trim0 trim1 trim2 band test_en test_out isalna_model"
+    return f".model isalna_model isalna {values}\nndut vdd_die vss_die rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en isalna_model"
 
 
 def load_model(session):
@@ -224,7 +228,7 @@ def linear_parts(session, band, code):
 
     # FOLLOWER, TANK HELD
     _inject(session, "iout")
-    _, held = _ac(session, harmonics, (f"v({FOLLOWER_NET})", "v(p2)", "i(vam_out)"))
+    _, held = _ac(session, harmonics, (f"v({FOLLOWER_NET})", "v(rf_out)", "i(vam_out)"))
 
     # TANK, INJECTED AT THE TANK PIN
     # The injection is 1 A, so what the core does not take flows into Ld.
@@ -238,7 +242,7 @@ def linear_parts(session, band, code):
         y_coil.append((1 - values["i(vam_t)"]) / values["v(tank)"])
         if each == code:
             driven = values
-    follower = fit.follower(freq, held[f"v({FOLLOWER_NET})"], -held["i(vam_out)"], held["v(p2)"],
+    follower = fit.follower(freq, held[f"v({FOLLOWER_NET})"], -held["i(vam_out)"], held["v(rf_out)"],
                             driven["v(tank)"], driven[f"v({FOLLOWER_NET})"], driven["i(vam_out)"])
     gain_fo = driven[f"v({FOLLOWER_NET})"] / driven["v(tank)"]
     return {"freq": freq, "transfer": transfer, "follower": follower, "gain_fo": gain_fo,

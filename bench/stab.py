@@ -15,20 +15,24 @@ GAIN_FLOOR_DB = -20.0
 def main():
     worst = []
     margin = []
-    # Each band on its own board, with its own Lg
+    doubled = []
+    # Each band on its own board, with its own Lg. The second pass doubles every wire of the package.
     for band in fixture.BANDS.values():
         path = fixture.work_folder() / f"stab_{band.name}.sp"
         path.write_text(fixture.deck(f"isalna stability bench, band {band.name}", band=band))
         session = Session()
         session.source(path)
-        for test in (0, 1):
-            for code in fixture.CODES:
-                fixture.set_state(session, code, test)
-                network = fixture.sparameters(session, SWEEP)
-                worst.append((*measure.mu_min(network), code, test, band.pin))
-                margin.append((*measure.mu_where_gain(network, GAIN_FLOOR_DB), code, test, band.pin))
+        for wire, rows in ((1, worst), (2, doubled)):
+            session.cmd(f"alterparam wire={wire}")
+            for test in (0, 1):
+                for code in fixture.CODES:
+                    fixture.set_state(session, code, test)
+                    network = fixture.sparameters(session, SWEEP)
+                    rows.append((*measure.mu_min(network), code, test, band.pin))
+                    if wire == 1:
+                        margin.append((*measure.mu_where_gain(network, GAIN_FLOOR_DB), code, test, band.pin))
 
-    for name, rows in (("mu_min", worst), ("mu_margin", margin)):
+    for name, rows in (("mu_min", worst), ("mu_margin", margin), ("mu_min_wires_doubled", doubled)):
         value, where, code, test, band = min(rows)
         print(f"{name} = {value:.6g}")
         print(f"{name}_ghz = {where / 1e9:.6g}")

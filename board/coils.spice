@@ -10,12 +10,12 @@ rloss mid b {rloss} noisy={noisy}
 
 * GATE COILS, ONE FOR EACH BAND
 .subckt coil_lg a b noisy=1
-xl a b coil l=17n q=30 f=1.57542e9 noisy={noisy}
+xl a b coil l=16.8n q=30 f=1.57542e9 noisy={noisy}
 .ends coil_lg
 
 * Lg + Ls scaled by (f1/f2)^2, so the input resonates at 1.2276 GHz with the same Ct and Cin.
 .subckt coil_lg_l2 a b noisy=1
-xl a b coil l=29n q=30 f=1.2276e9 noisy={noisy}
+xl a b coil l=28.5n q=30 f=1.2276e9 noisy={noisy}
 .ends coil_lg_l2
 
 * SOURCE AND TANK COILS, LOSS AT THE BAND IN USE

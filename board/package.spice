@@ -5,7 +5,7 @@
 * and no wire here. wire scales every wire of the package, for the stability check with doubled wires.
 * The board ground is node 0.
 .subckt package board_vdd board_rf_out vdd vss rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en
-+ wire=1 cpad=80f
++ wire=1 cpad=80.45f
 
 * SUPPLY WIRES
 * Two vdd bonds in parallel, and the exposed pad's downbonds on vss

@@ -12,8 +12,8 @@ xmp sw trim vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 .subckt bank_l2 vdd vss tank trim0 trim1 trim2 band
 
 * FIXED PART
-xcfix1 tank common cap_cmim w=27.7u l=27.7u           ; 2.3 pF with xcfix2, puts code 3 on f2
-xcfix2 tank common cap_cmim w=27.7u l=27.7u           ; second half, each under the 30 um MIM limit
+xcfix1 tank common cap_cmim w=27.4u l=27.4u           ; 2.25 pF with xcfix2, puts code 3 on f2 in the package
+xcfix2 tank common cap_cmim w=27.4u l=27.4u           ; second half, each under the 30 um MIM limit
 
 * BINARY UNITS
 xu0 vdd vss tank common trim0 bank_l2_unit

@@ -13,7 +13,7 @@ xrg g vg1 vss rppd w=0.5u l=19u b=0                   ; 10 kohm, adds under 0.1 
 * Cex sets Ct = Cgs + Cex near 0.6 pF, so a small M1 meets Rin = gm1 Ls / Ct = 50 ohm and the noise match together.
 xm1 d1 g ls vss sg13_lv_nmos w=96u l=0.13u ng=8 rfmode=1
 + as=18.24p ad=18.24p ps=99.04u pd=99.04u            ; 2.0 mA at gm/Id near 10, eight 12 um fingers keep the extracted RF model cheap
-xcex g ls cap_cmim w=19.5u l=19.5u                    ; 0.57 pF, dominates Ct so the input tracks the MIM corner
+xcex g ls cap_cmim w=18.5u l=18.5u                    ; 0.51 pF, dominates Ct so the input tracks the MIM corner
 
 * CASCODE
 xm2 tank vcas d1 vss sg13_lv_nmos w=96u l=0.13u ng=8 rfmode=1

@@ -210,7 +210,7 @@ proc draw_input {} {
     rect metal6 24.5 96.8 28.4 139.1
     rect via6 5.5 116.3 47.0 119.6
     rect metal7 0 113.9 47.6 121.9
-    device cap_cmim cex 20.5 158.5 {w 19.5 l 19.5}
+    device cap_cmim cex 21.5 158.5 {w 18.5 l 18.5}
     rect metal6 40.0 160.0 47.6 166.0
     rect metal5 24.0 146.0 38.0 159.0
     stack 5 7 24.0 146.0 38.0 154.0

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out);
-    inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out;
-    electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out;
+module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en);
+    inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en;
+    electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en;
     electrical port, g, gi, fo, fo_dc, det, n1, n2, n3, bank2;
 
     // GATE NETWORK
@@ -64,13 +64,13 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
     parameter real tau = 15e-9 from (0:inf);
     parameter real tau_ac = 2e-9 from (0:inf);     // tap coupling, Cdet into its bias resistor
     parameter real rtest = 200 from (0:inf);       // test gate, kept low so tau alone sets the settling
-    parameter real ven = 0.5 from (0:1);           // logic threshold of test_en, band and trim0 to trim2, over vdd
+    parameter real ven = 0.5 from (0:1);           // logic threshold of en, test_en, band and trim0 to trim2, over vdd
 
     // SUPPLY
     parameter real idd = 2.9e-3;                   // vdd pin, test mode off
     parameter real iddtest = 0;                    // extra in test mode
 
-    real vgs, vgs_held, u, u_held, vtap, enable, code, high, amplitude, inphase, quadrature, uncorrelated;
+    real vgs, vgs_held, u, u_held, vtap, enable, powered, code, high, amplitude, inphase, quadrature, uncorrelated;
 
     // Every charge is written as ddt(C * V). With the constant outside, OpenVAF built an implicit
     // equation that lost the tank current in AC and the noise taken through n3.
@@ -81,6 +81,10 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
             + 2 / (1 + exp(-(V(trim1, vss) - ven * V(vdd, vss)) / 0.02))
             + 4 / (1 + exp(-(V(trim2, vss) - ven * V(vdd, vss)) / 0.02));
         high = 1 / (1 + exp(-(V(band, vss) - ven * V(vdd, vss)) / 0.02));
+
+        // POWER-DOWN
+        // en low turns off both devices' currents, the detector and the supply current.
+        powered = 1 / (1 + exp(-(V(en, vss) - ven * V(vdd, vss)) / 0.02));
 
         // INPUT NOISE
         // Two unit noise nodes. The series voltage takes n1, and the shunt current takes n1 in phase,
@@ -111,7 +115,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
         // and keeps the fitted cubic from running away at drives above the fit.
         vgs = V(gi, ls);
         vgs_held = vgs / pow(1 + pow(vgs / vlim, 4), 0.25);
-        I(tank, ls) <+ id0 + gm * vgs + g2 * vgs_held * vgs_held + g3 * vgs_held * vgs_held * vgs_held;
+        I(tank, ls) <+ powered * (id0 + gm * vgs + g2 * vgs_held * vgs_held + g3 * vgs_held * vgs_held * vgs_held);
 
         // TANK
         I(tank, vdd) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
@@ -125,7 +129,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
         // FOLLOWER
         u = V(tank, vdd) - V(fo, vss);
         u_held = u / pow(1 + pow(u / vlimf, 4), 0.25);
-        I(vss, fo) <+ gmf * u + g2f * u_held * u_held + g3f * u_held * u_held * u_held;
+        I(vss, fo) <+ powered * (gmf * u + g2f * u_held * u_held + g3f * u_held * u_held * u_held);
         I(tank, fo) <+ ddt(cgsf * V(tank, fo));
         I(fo, vss) <+ gfo * V(fo, vss) + ddt(cfo * V(fo, vss));
         I(fo, rf_out) <+ ddt(cout * V(fo, rf_out));
@@ -138,10 +142,10 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
         vtap = V(fo, fo_dc);
         I(det, vss) <+ V(det, vss) - (c2 * vtap * vtap + c4 * vtap * vtap * vtap * vtap);
         I(det, vss) <+ ddt(tau * V(det, vss));
-        enable = 1 / (1 + exp(-(V(test_en, vss) - ven * V(vdd, vss)) / 0.02));
+        enable = powered / (1 + exp(-(V(test_en, vss) - ven * V(vdd, vss)) / 0.02));
         I(test_out, vss) <+ enable * (V(test_out, vss) - vrest - V(det, vss)) / rtest;
 
         // SUPPLY
-        I(vdd, vss) <+ idd + enable * iddtest;
+        I(vdd, vss) <+ powered * idd + enable * iddtest;
     end
 endmodule

@@ -17,8 +17,8 @@ RBAND = 0.9
 DRBAND = 0.05
 
 DECK = """* model trim pins
-.param vsupply=1.2 bit0=0 bit1=0 bit2=0 band=0 low=0 high=1.2 band_low=0 band_high=1.2
-.model isalna_model isalna ctank={ctank} dctank={dctank} gtank=1e-3 dgtank=0
+.param vsupply=1.2 bit0=0 bit1=0 bit2=0 band=0 low=0 high=1.2 band_low=0 band_high=1.2 powered=1
+.model isalna_model isalna ctank={ctank} dctank={dctank} gtank=1e-3 dgtank=0 idd=2.9e-3 id0=2e-3
 + cband={cband} dcband={dcband} rband={rband} drband={drband}
 vdd vdd 0 {{vsupply}}
 vt0 trim0 0 {{bit0 ? high : low}}
@@ -30,8 +30,9 @@ vls ls 0 0
 vtank tank vdd dc 0 ac 1
 rout rf_out 0 50
 ven test_en 0 0
+vpower en 0 {{powered*vsupply}}
 rmeter test_out 0 10meg
-ndut vdd 0 rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out isalna_model
+ndut vdd 0 rf_in ls tank rf_out trim0 trim1 trim2 band test_en test_out en isalna_model
 .end
 """
 
@@ -49,7 +50,7 @@ def session(tmp_path_factory):
 def tank_admittance(session, code, low=0.0, high=1.2, supply=1.2, band=0, band_low=0.0, band_high=1.2, f=F_GPS):
     for bit in range(3):
         session.cmd(f"alterparam bit{bit}={(code >> bit) & 1}")
-    levels = {"low": low, "high": high, "vsupply": supply, "band": band, "band_low": band_low, "band_high": band_high}
+    levels = {"low": low, "high": high, "vsupply": supply, "band": band, "band_low": band_low, "band_high": band_high, "powered": 1}
     for name, value in levels.items():
         session.cmd(f"alterparam {name}={value}")
     session.cmd("reset")
@@ -107,3 +108,21 @@ def test_model_band_pin_switches_at_half_supply(session, supply):
     for volts in (supply / 2 - 0.05, supply / 2 + 0.05):
         added = tank_admittance(session, 5, supply=supply, high=supply, band=1, band_high=volts, f=F_L2) - base
         assert added == pytest.approx(second_bank(5, level(volts, supply)), rel=1e-4)
+
+
+# POWER-DOWN
+def supply_current(session, powered):
+    session.cmd(f"alterparam powered={powered}")
+    session.cmd("alterparam vsupply=1.2")
+    session.cmd("reset")
+    session.run("op")
+    current = -float(session.vector("i(vdd)")[0])
+    session.cmd("alterparam powered=1")
+    session.cmd("reset")
+    return current
+
+
+def test_model_en_pin_powers_the_amplifier(session):
+    # vdd feeds the pin current and, through vtank, the cascode current
+    assert supply_current(session, 1) == pytest.approx(2.9e-3 + 2e-3, rel=1e-3)
+    assert abs(supply_current(session, 0)) < 1e-9

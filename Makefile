@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: setup layout model lub lub-kit sim test check signoff plot record cost twotone-transistor currents detector-sweep crossings clean
+.PHONY: setup layout model lub lub-kit sim test check signoff plot record cost twotone-transistor currents detector-sweep crossings bare-pins pad-cap clean
 
 # PYTHON PACKAGES
 # A stamp under build/ marks a machine whose Python already imports every package of requirements.txt.
@@ -106,3 +106,22 @@ crossings: setup layout
 
 clean:
 	rm -rf build
+
+# Outside CI: the committed tree with the package's wires and pads made negligible, at the five
+# corners, for the record of the bare die against the die in its package (doc/notes/package.md)
+BARE := build/bare
+
+bare-pins: setup
+	rm -rf $(BARE) && mkdir -p $(BARE)/tree
+	git archive HEAD | tar -x -C $(BARE)/tree
+	cd $(BARE)/tree && patch -p1 < ../../../tests/cases/bare_pins.patch
+	$(MAKE) -C $(BARE)/tree layout model
+	cd $(BARE)/tree && signoff sim signoff/isalna.toml rf rf_l2 stab dc \
+		--corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j $(JOBS) --out ../run
+
+# Outside CI: Magic's capacitance of the kit's 70 um bondpad, the package's cpad
+pad-cap:
+	rm -rf build/pad && mkdir -p build/pad
+	cd build/pad && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=pad70.gds -r ../../board/pad/bondpad.py
+	cd build/pad && $(MAGIC) ../../board/pad/extract.tcl > magic.log 2>&1
+	@grep -i "sub " build/pad/pad70.spice || { tail -20 build/pad/magic.log; exit 1; }

@@ -43,7 +43,9 @@ def main():
     fixture.set_state(session, code, test=0)
     model_nf = model_fit.noise_figure(session)
     # Each level is scaled until the model's tap amplitude is the transistors', so the readings are
-    # compared at the same amplitude and the model's gain error stays in model_s21.
+    # compared at the same amplitude and the model's gain error stays in model_s21. The law was
+    # fitted with the fits' wires, so the model is read with them too.
+    model_fit.wires(session, model_fit.FIT_WIRE)
     fixture.set_state(session, code, test=1)
     emfs, taps = log["detector"]["emfs"], log["detector"]["taps"]
     for _ in range(MATCH_PASSES):
@@ -65,7 +67,7 @@ def main():
         "reading_error_ratio": fit.reading_error(model_rise[compared], rise[compared]),
         "tau_ns": 1e9 * params["tau"], "model_tau_ns": 1e9 * model_tau,
         "gate_fit_residual": log["gate_fit_residual"], "tank_departure_pct": log["tank_departure_pct"],
-        "hd3_dbc": log["hd3_dbc"],
+        "hd3_dbc": log["hd3_dbc"], "decap_pf": 1e12 * params["cdecap"], "decap_ohm": params["rdecap"],
         "best_code_l2": code_l2, "s21_l2_db": gains_l2[code_l2], "model_s21_l2_db": model_s21_l2,
         "s21_error_l2_db": abs(model_s21_l2 - gains_l2[code_l2]), "s21_signed_l2_db": model_s21_l2 - gains_l2[code_l2],
         "nf_l2_db": nf_l2, "model_nf_l2_db": model_nf_l2, "nf_error_l2_db": abs(model_nf_l2 - nf_l2),

@@ -33,6 +33,10 @@ DETECTOR_DWELL_PERIODS = 63               # 40 ns, longer than the tester's dwel
 # Noiseless source impedances for the input noise, from near a short to 150 ohm and both reactances.
 NOISE_SOURCES = ((1e-3, 0.0), (50.0, 0.0), (150.0, 0.0), (50.0, -50.0), (20.0, 40.0))
 
+# The fits see the die on near-ideal supply and ground wires, so its block quantities are its own.
+# S21 and NF, of the model and the transistors alike, are taken in the package.
+FIT_WIRE = 1e-6
+
 # Net names inside the core
 FOLLOWER_NET = "xdut.fo"
 MODEL_TAP = "ndut#fo"
@@ -107,7 +111,9 @@ xlg p1 rf_node {band.gate_coil}"""
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}} bit2={{floor(code/4)}}
 
 * SUPPLY
+* vdd_ac drives the die's supply pin alone, for the decoupling's fit.
 vdd vdd 0 {{vdd}}
+vdd_ac vdd vdd_pkg dc 0 ac 0
 
 * PORT 1
 {source}
@@ -135,7 +141,7 @@ chold tank_hold vdd 1
 {fixture.HOST_PINS}
 * PACKAGE
 * Its pads sit outside the ammeters, so the fit sees the die alone and the model is packaged alike.
-xpackage vdd p2 vdd_die vss_die rf_node ls_node tank_node out_node trim0 trim1 trim2 band test_en test_out en package wire={{wire}}
+xpackage vdd_pkg p2 vdd_die vss_die rf_node ls_node tank_node out_node trim0 trim1 trim2 band test_en test_out en package wire={{wire}}
 {dut}
 .end
 """
@@ -181,12 +187,18 @@ def _ac(session, sweep, names):
     return freq, {name: session.vector(name) for name in names}
 
 
+def wires(session, scale):
+    """Scale every wire of the package, FIT_WIRE for the fits and 1 for the application."""
+    session.cmd(f"alterparam wire={scale}")
+    session.cmd("reset")
+
+
 def _hold(session, held):
     _set(session, rhold=1e-3 if held else 1e12)
 
 
 def _inject(session, port=None):
-    for source in ("v1", "iin", "itank", "iout"):
+    for source in ("v1", "iin", "itank", "iout", "vdd_ac"):
         session.cmd(f"alter {source} acmag={int(source == port)}")
 
 
@@ -308,6 +320,7 @@ def noise_fit(session, folder, band, code):
     path = folder / f"model_noise_{band.name}.sp"
     path.write_text(deck(f"isalna input noise, band {band.name}", CORE, band=band, code=code, quiet_noise=True))
     session.source(path)
+    wires(session, FIT_WIRE)
     omega0 = 2 * math.pi * band.f0
     densities, impedances = [], []
     for resistance, reactance in NOISE_SOURCES:
@@ -330,6 +343,7 @@ def fit_core(session, code, folder, detector=True, noise=True):
     Returns the parameters for the model card and a dict of quantities for the log.
     """
     params, log = {}, {}
+    wires(session, FIT_WIRE)
     fixture.set_state(session, code, test=0)
 
     # SUPPLY AND DC
@@ -339,6 +353,16 @@ def fit_core(session, code, folder, detector=True, noise=True):
     # The cascode current reaches the core through the tank pin, so the vdd pin carries the rest.
     params["idd"] = -float(session.vector("i(vdd)")[0]) - params["id0"]
 
+    # DECOUPLING, FROM THE SUPPLY PIN'S IMPEDANCE AT F0
+    omega0 = 2 * math.pi * F0
+    _inject(session, "vdd_ac")
+    session.run(f"ac lin 1 {F0:.8g} {F0:.8g}")
+    supply = 1 / -complex(session.vector("i(vdd_ac)")[0])
+    if supply.real <= 0 or supply.imag >= 0:
+        raise SystemExit(f"the supply pin does not look like a damped capacitance at f0: {supply:.4g} ohm")
+    params["rdecap"] = supply.real
+    params["cdecap"] = -1 / (omega0 * supply.imag)
+
     # GATE NETWORK, TANK HELD
     input_fit = gate_network(session)
     log["gate_fit_residual"] = input_fit.pop("residual")
@@ -347,7 +371,6 @@ def fit_core(session, code, folder, detector=True, noise=True):
     # FOLLOWER AND TANK
     parts = linear_parts(session, L1, code)
     follower = parts["follower"]
-    omega0 = 2 * math.pi * F0
     params["gmf"] = float(follower["gm"][0].real)
     params["cgsf"] = max(float(follower["gm"][0].imag / omega0), 0.0)
     params["gfo"] = float(follower["y_shunt"][0].real)
@@ -399,6 +422,7 @@ def fit_l2(session, code, folder, params, log, noise=True):
     The second bank is what band high adds to the model's L1 tank, so the L1 fit must come first.
     """
     omega2 = 2 * math.pi * L2.f0
+    wires(session, FIT_WIRE)
     parts = linear_parts(session, L2, code)
 
     # SECOND BANK

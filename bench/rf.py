@@ -82,6 +82,7 @@ def main():
         "cw_gain_db": cw_gain, "s21_db": s21_f0, "gain_gap_db": abs(cw_gain - s21_f0), "nf_db": nf, "s11_max_db": s11_max, "s22_max_db": s22_max,
         "peak_error_pct": peak_error, "peak_signed_pct": peak_signed, "peak_ghz": f_peak / 1e9,
         "code_error_steps": measure.code_error_steps(code, best), "code": code, "best_code": best,
+        "spare_codes": min(best - fixture.CODES[0], fixture.CODES[-1] - best),
         "reading_contrast_mv": 1e3 * contrast, "reading_settle_ns": 1e9 * settle, "reading_tau_ns": 1e9 * tau,
     }
     for index, value in enumerate(readings):

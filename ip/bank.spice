@@ -13,10 +13,10 @@ xmp sw trim vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 
 * FIXED PART
 * One MIM is at most 30 um a side, so the fixed part is four equal squares.
-xcfix1 tank vss cap_cmim w=15.9u l=15.9u              ; 1.5 pF in all, centres code 3 on the extracted tank in its package with bank_l2 off
-xcfix2 tank vss cap_cmim w=15.9u l=15.9u              ; a quarter of the fixed part
-xcfix3 tank vss cap_cmim w=15.9u l=15.9u              ; a quarter of the fixed part
-xcfix4 tank vss cap_cmim w=15.9u l=15.9u              ; a quarter of the fixed part
+xcfix1 tank vss cap_cmim w=16.3u l=16.3u              ; 1.6 pF in all, centres code 3 on the extracted tank in its package with bank_l2 off
+xcfix2 tank vss cap_cmim w=16.3u l=16.3u              ; a quarter of the fixed part
+xcfix3 tank vss cap_cmim w=16.3u l=16.3u              ; a quarter of the fixed part
+xcfix4 tank vss cap_cmim w=16.3u l=16.3u              ; a quarter of the fixed part
 
 * BINARY UNITS
 xu0 vdd vss tank trim0 bank_unit

@@ -5,13 +5,13 @@
 * GATE CAPACITANCE
 * Thin-oxide NMOS in inversion, gate on vdd. Its bottom plate returns through xswitch, so with en
 * low it holds no voltage and draws no gate leakage.
-xcap1 vdd bottom bottom vss sg13_lv_nmos w=200u l=5u ng=2
+xcap1 bottom vdd bottom vss sg13_lv_nmos w=400u l=5u ng=4
 + as=20p ad=20p ps=201u pd=201u                      ; first cut, to be drawn
-xcap2 vdd bottom bottom vss sg13_lv_nmos w=200u l=5u ng=2
+xcap2 bottom vdd bottom vss sg13_lv_nmos w=400u l=5u ng=4
 + as=20p ad=20p ps=201u pd=201u
-xcap3 vdd bottom bottom vss sg13_lv_nmos w=200u l=5u ng=2
+xcap3 bottom vdd bottom vss sg13_lv_nmos w=400u l=5u ng=4
 + as=20p ad=20p ps=201u pd=201u
-xcap4 vdd bottom bottom vss sg13_lv_nmos w=200u l=5u ng=2
+xcap4 bottom vdd bottom vss sg13_lv_nmos w=400u l=5u ng=4
 + as=20p ad=20p ps=201u pd=201u
 
 * RETURN SWITCH

@@ -1,4 +1,4 @@
-set ::bank_fixed_side 15.9      ;# L1 fixed MIM side, sets the extracted tank in its package on code 3
+set ::bank_fixed_side 16.3      ;# L1 fixed MIM side, sets the extracted tank in its package on code 3
 set ::bank_l2_fixed_side 27.4   ;# bank_l2 fixed MIM side, puts code 3 on f2 in the package
 set ::bank_l2_unit_side 9.8     ;# bank_l2 unit MIM side
 set ::bank_l2_trim_side 26      ;# trim line decoupling MIM side

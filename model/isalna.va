@@ -5,7 +5,7 @@
 module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en);
     inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en;
     electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en;
-    electrical port, g, gi, fo, fo_dc, det, n1, n2, n3, bank2;
+    electrical port, g, gi, fo, fo_dc, det, n1, n2, n3, bank2, decap;
 
     // GATE NETWORK
     parameter real cin = 2.4e-12 from (0:inf);     // input coupling
@@ -69,6 +69,8 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
     // SUPPLY
     parameter real idd = 2.9e-3;                   // vdd pin, test mode off
     parameter real iddtest = 0;                    // extra in test mode
+    parameter real cdecap = 100e-12 from (0:inf);  // on-chip decoupling, vdd to vss
+    parameter real rdecap = 2.6 from (0:inf);      // its return switch, open with en low
 
     real vgs, vgs_held, u, u_held, vtap, enable, powered, code, high, amplitude, inphase, quadrature, uncorrelated;
 
@@ -118,7 +120,9 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
         I(tank, ls) <+ powered * (id0 + gm * vgs + g2 * vgs_held * vgs_held + g3 * vgs_held * vgs_held * vgs_held);
 
         // TANK
-        I(tank, vdd) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
+        // The bank returns to vss on the die, so the tank current does too, driven by the swing
+        // about vdd that Ld sets. At DC it then carries nothing, as Ld shorts the tank to vdd.
+        I(tank, vss) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
 
         // SECOND BANK
         // bank2 solves the bank's C in series with its switches without loading the tank, and the
@@ -147,5 +151,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
 
         // SUPPLY
         I(vdd, vss) <+ powered * idd + enable * iddtest;
+        I(vdd, decap) <+ ddt(cdecap * V(vdd, decap));
+        I(decap, vss) <+ powered * V(decap, vss) / rdecap + 1e-12 * V(decap, vss);
     end
 endmodule

@@ -1,5 +1,5 @@
 set layout_folder [file dirname [file normalize [info script]]]
-foreach part {procs input bank output} {
+foreach part {procs input bank output decap} {
     source [file join $layout_folder $part.tcl]
 }
 
@@ -7,16 +7,18 @@ drc off
 draw_input
 draw_bank
 draw_output
+draw_decap
 
 # FLOORPLAN
-# Signal left to right: input, bank on the tank band, then follower and detector.
-# The cells abut, so their rails and the tank band join at the edges.
+# Signal left to right: input, bank on the tank band, then follower and detector, and the decap
+# at the right end. The cells abut, so their rails and the tank band join at the edges.
 set bank_x 80.0
 set output_x [expr {$bank_x + $bank_width}]
-set width [expr {$output_x + 76.0}]
+set decap_x [expr {$output_x + 76.0}]
+set width [expr {$decap_x + $decap_width}]
 load isalna_core
 box values 0 0 0 0
-foreach {part x} [list isalna_input 0 isalna_bank $bank_x isalna_output $output_x] {
+foreach {part x} [list isalna_input 0 isalna_bank $bank_x isalna_output $output_x isalna_decap $decap_x] {
     box values ${x}um 0 ${x}um 0
     getcell $part child 0 0 parent ${x}um 0
 }
@@ -44,6 +46,7 @@ set pins [list \
     band     metal2 input  signal $band_x 0 [expr {$band_x + 0.6}] 1 \
     test_en  metal2 input  signal [expr {$output_x + 69.1}] 0 [expr {$output_x + 69.7}] 1 \
     test_out metal2 output analog [expr {$output_x + 70.5}] 0 [expr {$output_x + 71.1}] 1 \
+    en       metal4 input  signal $decap_x 14.0 [expr {$decap_x + 1}] 15.0 \
 ]
 for {set level 1} {$level <= 7} {incr level} {
     tech unlock obsm$level
@@ -53,6 +56,11 @@ foreach {name layer class use x1 y1 x2 y2} $pins {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     erase obsm[string index $layer end]
 }
+
+# RF_OUT OVER THE DECAP
+# The decap keeps the top metals clear, so rf_out reaches the new right edge on TopMetal2. The
+# strap is painted after the obstruction, which would otherwise take its place.
+rect metal7 $decap_x 115.61 $width 125.61
 
 # PINS
 # On the cells' own edge metal, in the order of the pin table

@@ -375,7 +375,10 @@ def fit_core(session, code, folder, detector=True, noise=True):
     params["cgsf"] = max(float(follower["gm"][0].imag / omega0), 0.0)
     params["gfo"] = float(follower["y_shunt"][0].real)
     params["cfo"] = max(float(follower["y_shunt"][0].imag / omega0), 0.0)
-    params["cout"] = float(follower["cout"][0])
+    # Cout behind the back termination, from the coupling's impedance at f0
+    coupling = 1 / complex(follower["gout"][0] + 1j * omega0 * follower["cout"][0])
+    params["rterm"] = max(coupling.real, 1e-3)
+    params["cout"] = -1 / (omega0 * coupling.imag)
     y_follower = 1j * omega0 * params["cgsf"] * (1 - parts["gain_fo"][0])
     tank_fit = fit.tank(list(fixture.CODES), omega0, parts["y_core"][:, 0], y_follower)
     log["tank_departure_pct"] = 100 * tank_fit.pop("departure")

@@ -5,7 +5,7 @@
 module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en);
     inout vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en;
     electrical vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test_en, test_out, en;
-    electrical port, g, gi, fo, fo_dc, det, n1, n2, n3, bank2, decap;
+    electrical port, g, gi, fo, fo_dc, det, n1, n2, n3, bank2, decap, term, rail;
 
     // GATE NETWORK
     parameter real cin = 2.4e-12 from (0:inf);     // input coupling
@@ -42,6 +42,7 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
     parameter real gfo = 5e-3;                     // fo to ground, M4 and body effect
     parameter real cfo = 0;
     parameter real cout = 7.4e-12 from (0:inf);
+    parameter real rterm = 1e-3 from (0:inf);      // back termination ahead of Cout
 
     // INPUT NOISE
     // n1 and n2 carry 1 V/sqrt(Hz) each, so the current terms are in A/V.
@@ -71,8 +72,9 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
     parameter real iddtest = 0;                    // extra in test mode
     parameter real cdecap = 100e-12 from (0:inf);  // on-chip decoupling, vdd to vss
     parameter real rdecap = 2.6 from (0:inf);      // its return switch, open with en low
+    parameter real tau_rail = 1e-6 from (0:inf);   // settling of the supply's DC level, far below any RF
 
-    real vgs, vgs_held, u, u_held, vtap, enable, powered, code, high, amplitude, inphase, quadrature, uncorrelated;
+    real vgs, vgs_held, u, u_held, vtap, vswing, enable, powered, code, high, amplitude, inphase, quadrature, uncorrelated;
 
     // Every charge is written as ddt(C * V). With the constant outside, OpenVAF built an implicit
     // equation that lost the tank current in AC and the noise taken through n3.
@@ -119,10 +121,17 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
         vgs_held = vgs / pow(1 + pow(vgs / vlim, 4), 0.25);
         I(tank, ls) <+ powered * (id0 + gm * vgs + g2 * vgs_held * vgs_held + g3 * vgs_held * vgs_held * vgs_held);
 
+        // SUPPLY'S DC LEVEL
+        // rail follows vdd to vss at DC alone, so the tank and follower swings below are taken about
+        // vss at RF and about vdd at DC, where Ld shorts the tank to vdd. In a package the die's vdd
+        // moves against vss at RF by the decap's voltage, which must not enter the swings.
+        I(rail, vss) <+ V(rail, vss) - V(vdd, vss);
+        I(rail, vss) <+ ddt(tau_rail * V(rail, vss));
+        vswing = V(tank, vss) - V(rail, vss);
+
         // TANK
-        // The bank returns to vss on the die, so the tank current does too, driven by the swing
-        // about vdd that Ld sets. At DC it then carries nothing, as Ld shorts the tank to vdd.
-        I(tank, vss) <+ (gtank + code * dgtank) * V(tank, vdd) + ddt((ctank + code * dctank) * V(tank, vdd));
+        // The bank returns to vss on the die, so the tank current does too.
+        I(tank, vss) <+ (gtank + code * dgtank) * vswing + ddt((ctank + code * dctank) * vswing);
 
         // SECOND BANK
         // bank2 solves the bank's C in series with its switches without loading the tank, and the
@@ -131,12 +140,13 @@ module isalna(vdd, vss, rf_in, ls, tank, rf_out, trim0, trim1, trim2, band, test
         I(tank, vss) <+ high * V(bank2, vss) / (rband + code * drband);
 
         // FOLLOWER
-        u = V(tank, vdd) - V(fo, vss);
+        u = vswing - V(fo, vss);
         u_held = u / pow(1 + pow(u / vlimf, 4), 0.25);
         I(vss, fo) <+ powered * (gmf * u + g2f * u_held * u_held + g3f * u_held * u_held * u_held);
         I(tank, fo) <+ ddt(cgsf * V(tank, fo));
         I(fo, vss) <+ gfo * V(fo, vss) + ddt(cfo * V(fo, vss));
-        I(fo, rf_out) <+ ddt(cout * V(fo, rf_out));
+        I(fo, term) <+ V(fo, term) / rterm;
+        I(term, rf_out) <+ ddt(cout * V(term, rf_out));
 
         // DETECTOR
         // The filtered mean of v^2 and v^4 at the tap, so no envelope is needed. The tap is AC-coupled

@@ -126,3 +126,33 @@ def test_model_en_pin_powers_the_amplifier(session):
     # vdd feeds the pin current and, through vtank, the cascode current
     assert supply_current(session, 1) == pytest.approx(2.9e-3 + 2e-3, rel=1e-3)
     assert abs(supply_current(session, 0)) < 1e-9
+
+
+# Every other pin at ground, so vdd sees the decap branch alone in AC
+SUPPLY_DECK = """* model supply pin
+.param powered=1
+.model isalna_model isalna cdecap=100p rdecap=2.6
+vdd vdd 0 dc 1.2 ac 1
+vpower en 0 {powered*1.2}
+ndut vdd 0 0 0 0 0 0 0 0 0 0 out en isalna_model
+rmeter out 0 10meg
+.end
+"""
+
+
+def supply_admittance(session, powered, f=F_GPS):
+    session.load(SUPPLY_DECK)
+    session.cmd(f"alterparam powered={powered}")
+    session.cmd("reset")
+    session.run(f"ac lin 1 {f} {f}")
+    return -complex(session.vector("i(vdd)")[0])
+
+
+def test_model_decap_is_a_damped_capacitance_switched_by_en(tmp_path):
+    osdi = tmp_path / "isalna.osdi"
+    subprocess.run(["openvaf", str(MODEL), "-o", str(osdi)], check=True, capture_output=True, timeout=120)
+    session = Session(echo=False)
+    session.cmd(f"osdi {osdi}")
+    omega = 2 * math.pi * F_GPS
+    assert supply_admittance(session, 1) == pytest.approx(1 / (2.6 + 1 / (1j * omega * 100e-12)), rel=1e-3)
+    assert abs(supply_admittance(session, 0)) < 1e-6

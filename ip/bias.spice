@@ -55,11 +55,32 @@ xcap_vg4_2 vg4 vss cap_cmim w=22u l=22u ; repeated unit
 xcap_vg4_3 vg4 vss cap_cmim w=22u l=22u ; repeated unit
 
 * START-UP
-* The supply ramp couples kick high through xcap_start, so xstart pulls pgate down.
+* The rising edge of drive couples kick high through xcap_start, so xstart pulls pgate down. drive
+* follows en, and with en tied high it follows the supply ramp as the plate on vdd did.
 * Once ngate rises, xstart_off holds kick at vss and the start-up draws only leakage.
 xstart pgate kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; starts the loop at slow_cold, 20 nA leakage at fast_hot
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstart_off kick ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; only has to discharge kick
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcap_start kick vdd cap_cmim w=25u l=25u ; 0.94 pF, still couples a 100 us ramp, bottom plate on vdd
+xcap_start kick drive cap_cmim w=25u l=25u ; 0.94 pF, still couples a 100 us ramp, bottom plate on drive
+
+* POWER-DOWN
+* en_b falls one gate ahead of drive's rise, so the kick hold lets go before the kick arrives.
+* drive's fall pulls kick below vss for a few ns until xhold_kick returns it.
+xenable_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives five small gates
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenable_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrive_n drive en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; swings the 0.94 pF plate in a few ns
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrive_p drive en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; the rising edge is the kick
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_pgate pgate drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; outruns the 36 uA loop, so the mirror turns off
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_vg1 vg1 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 2.9 pF to vss in under 1 us, M1 off
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_vg4 vg4 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; same for M4
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_kick kick en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; only holds a leaking node, drawn in the row of 1 um holds
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends

@@ -1,9 +1,18 @@
 .subckt detector vdd vss sense test_en en test_out
 
-* ENABLE INVERTER
-xinvn en_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives switch gates only
+* ENABLE GATE
+* en_b is low only with test_en and en both high, so the detector stays off in power-down.
+xnand_test en_b test_en enable_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ; twice the inverter's width, two in series
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_en enable_mid en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_test_p en_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; drives switch gates only
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand_en_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xactive_n active en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives xtn and xpu
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinvp en_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xactive_p active en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BIAS REPLICA
@@ -33,7 +42,7 @@ xmp1 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; long L for matching to 
 + as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmp2 filt mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 + as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xpu mirror test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; mirror off in standby
+xpu mirror active vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; mirror off in standby
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OFFSET REMOVAL
@@ -55,7 +64,7 @@ xsf vss filt buf buf sg13_lv_pmos w=16u l=0.2u ng=2 ; own well, wide for low Vsg
 + as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * TEST GATE
-xtn test_out test_en buf vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 4k at slow_cold into the 1p tester load
+xtn test_out active buf vss sg13_lv_nmos w=4u l=0.13u ng=1 ; 4k at slow_cold into the 1p tester load
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtp test_out en_b buf vdd sg13_lv_pmos w=8u l=0.13u ng=1
 + as=2.72p ad=2.72p ps=16.68u pd=16.68u

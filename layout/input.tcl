@@ -372,9 +372,64 @@ proc draw_input {} {
     stack 4 6 66.5 48.3 70.5 52.3
     rect metal4 69.5 11.0 $width 13.0
 
+    # BIAS: POWER-DOWN
+    # NMOS below the lines, PMOS in a well of their own above them. Strips for vg1, vg4 and pgate
+    # climb to the mirror lines between the mirror's own strips.
+    set enable_lines [dict merge $pmos_lines {vss 30.5 en 37.0 en_b 38.0 drive 39.0 vdd 40.0 kick 41.0}]
+    apply $row sg13_lv_nmos hold 0.13 1.0 32.0 32.2 1.2 {d v g k} \
+        {d {drive vss} v {vg1 vss} g {vg4 vss} k {kick vss}} $enable_lines 1
+    apply $row sg13_lv_nmos enable_n 0.13 1.0 38.0 32.2 1.2 {e} {e {en_b vss}} $enable_lines 1
+    apply $row sg13_lv_pmos enable_p 0.13 1.0 39.6 45.0 1.2 {e} {e {en_b vdd}} $enable_lines -1
+    apply $row sg13_lv_pmos hold_pgate 0.13 1.0 41.9 45.0 1.2 {h} {h {vdd pgate}} $enable_lines -1
+    apply $row sg13_lv_pmos drive_p 0.13 2.0 44.2 45.0 1.2 {d} {d {drive vdd}} $enable_lines -1
+    foreach {net y x1 x2} {vss 30.5 32.0 62.0 en 37.0 38.9 66.6 en_b 38.0 36.5 45.9 drive 39.0 31.9 62.2
+                          vdd 40.0 40.0 63.4 kick 41.0 35.5 60.0} {
+        rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    }
+    stack 1 3 61.2 30.2 62.0 30.8
+
+    # gate rows to their lines
+    foreach {x1 x2 y1 y2 line} {36.155 36.95 33.315 33.525 38.0   38.555 39.35 33.315 33.525 37.0
+                               40.155 41.1 44.675 44.885 37.0   42.455 43.5 44.675 44.885 39.0
+                               44.755 45.9 44.675 44.885 38.0} {
+        set link [expr {$x2 - 0.15}]
+        rect metal1 $x1 $y1 $x2 $y2
+        rect via1 [expr {$link - 0.1}] [expr {$y1 + 0.005}] [expr {$link + 0.1}] [expr {$y2 - 0.005}]
+        rect metal2 [expr {$link - 0.15}] [expr {min($y1, $line) - 0.25}] [expr {$link + 0.15}] [expr {max($y2, $line + 0.25)}]
+        rect via2 [expr {$link - 0.1}] [expr {$line - 0.2}] [expr {$link + 0.1}] [expr {$line + 0.2}]
+    }
+
+    # substrate tie above the NMOS, which sit over 20 um from the ring
+    rect {psd metal1} 31.9 34.3 39.5 34.9
+    rect psc 32.1 34.47 39.3 34.73
+    rect via1 37.45 34.4 37.65 34.8
+    rect metal2 37.4 30.25 37.7 34.9
+    rect via2 37.45 30.3 37.65 30.7
+
+    # well and its tie, up to the vdd line
+    rect nwell 38.9 44.2 47.0 48.9
+    rect {nsd metal1} 39.4 47.9 46.5 48.5
+    rect nsc 39.6 48.07 46.3 48.33
+    rect via1 46.2 47.95 46.4 48.45
+    rect metal2 46.15 39.75 46.45 48.5
+    rect via2 46.2 39.8 46.4 40.2
+
+    # drive up to the start-up capacitor, vdd up to the well-tie band, en from the core's edge
+    rect metal4 61.4 38.75 62.2 87.8
+    rect via3 61.5 38.8 62.1 39.2
+    rect metal5 61.4 86.5 62.2 87.8
+    rect via4 61.5 86.6 62.1 87.7
+    rect metal4 62.8 39.75 63.4 92.4
+    rect via3 62.9 39.8 63.3 40.2
+    rect via3 62.9 90.0 63.3 92.2
+    rect metal4 66.0 8.6 $width 9.2
+    rect metal4 66.0 8.6 66.6 37.25
+    rect via3 66.1 36.8 66.5 37.2
+    rect via3 59.1 40.8 59.9 41.2
+
     # BIAS: START-UP CAPACITOR
+    # Bottom plate on drive, top plate on kick
     device cap_cmim cap_start 49.4 86.0 {w 25 l 25}
-    stack 3 5 56.0 89.8 63.5 92.4
     rect metal6 58.0 81.5 61.0 87.5
     stack 4 6 58.0 81.5 61.0 85.0
 
@@ -399,4 +454,5 @@ proc draw_input {} {
     pin vdd metal3 0 192.0 1.0 200.0
     pin vss metal3 0 0 1.0 8.0
     pin vg4 metal4 [expr {$width - 1.0}] 11.0 $width 13.0
+    pin en metal4 [expr {$width - 1.0}] 8.6 $width 9.2
 }

@@ -21,9 +21,10 @@ foreach {part x} [list isalna_input 0 isalna_bank $bank_x isalna_output $output_
     getcell $part child 0 0 parent ${x}um 0
 }
 
-# VG4 ACROSS THE BANK
+# VG4 AND EN ACROSS THE BANK
 # The bank cell keeps metal4 clear there.
 rect metal4 [expr {$bank_x - 1}] 11 [expr {$output_x + 1}] 13
+rect metal4 [expr {$bank_x - 1}] 8.6 [expr {$output_x + 1}] 9.2
 
 # ROUTING BLOCKAGE
 # Obstruction on every metal over the whole core keeps top-level wires off the RF nets. It is
@@ -44,6 +45,7 @@ set pins [list \
     band     metal2 input  signal $band_x 0 [expr {$band_x + 0.6}] 1 \
     test_en  metal2 input  signal [expr {$output_x + 69.1}] 0 [expr {$output_x + 69.7}] 1 \
     test_out metal2 output analog [expr {$output_x + 70.5}] 0 [expr {$output_x + 71.1}] 1 \
+    en       metal2 input  signal [expr {$output_x + 72.0}] 0 [expr {$output_x + 72.6}] 1 \
 ]
 for {set level 1} {$level <= 7} {incr level} {
     tech unlock obsm$level

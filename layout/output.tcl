@@ -99,7 +99,7 @@ proc draw_output {} {
     rect metal3 0 0 $width 8
     rect metal3 0 [expr {$height - 8}] $width $height
     output_ring 2.1 3.5 21 189.5
-    output_ring 22 3.5 73.9 189.5 {68.6 71.6}
+    output_ring 22 3.5 73.9 189.5 {68.6 72.9}
 
     # BUFFER
     # follower at the end of the tank band, drain bar up to vdd
@@ -151,8 +151,8 @@ proc draw_output {} {
     set spans [dict create]
     set bottom {vss 5.0 src_bias 14.4 src_det 15.2 src_sub 16.0 bias 16.8 mirror 17.6 filt 18.4}
     set bottomgates {bias 29.8 gate 30.6 en_b 31.4}
-    set top {vss 164.0 ref_top 164.8 en_b 165.6 test_out 166.4 buf 167.2 filt 168.0 mirror 168.8 vdd 169.6}
-    set topgates {mirror 180.4 en_b 181.2 test_en 182.0 filt 182.8}
+    set top {enable_mid 162.4 active 163.2 vss 164.0 ref_top 164.8 en_b 165.6 test_out 166.4 buf 167.2 filt 168.0 mirror 168.8 vdd 169.6}
+    set topgates {en 179.6 mirror 180.4 en_b 181.2 test_en 182.0 filt 182.8 active 183.5}
 
     # Rows: bias copy, detector and offset sink as A B C C B A, the mirror as 3 1 2 3 3 2 1 3
     set rows {}
@@ -172,11 +172,15 @@ proc draw_output {} {
         lappend rows ${name}_$index sg13_lv_pmos 4 1 1 [expr {30.0 + 3.0 * $index}] $cy $strips mirror $top $topgates
     }
     foreach {name device w l nf cx strips gate} {
-        xinvn sg13_lv_nmos 0.5 0.13 1 24.5 {en_b vss} test_en
-        xtn sg13_lv_nmos 4 0.13 1 26.8 {test_out buf} test_en
-        xpu sg13_lv_pmos 0.5 0.13 1 53.2 {mirror vdd} test_en
-        xpen sg13_lv_pmos 1 0.13 1 55.2 {ref_top vdd} en_b
-        xinvp sg13_lv_pmos 1 0.13 1 57.2 {en_b vdd} test_en
+        xactive_n sg13_lv_nmos 0.5 0.13 1 23.5 {active vss} en_b
+        xnand_test sg13_lv_nmos 1 0.13 1 24.6 {en_b enable_mid} test_en
+        xnand_en sg13_lv_nmos 1 0.13 1 25.7 {enable_mid vss} en
+        xtn sg13_lv_nmos 4 0.13 1 26.8 {test_out buf} active
+        xpu sg13_lv_pmos 0.5 0.13 1 53.2 {mirror vdd} active
+        xnand_en_p sg13_lv_pmos 1 0.13 1 54.25 {en_b vdd} en
+        xpen sg13_lv_pmos 1 0.13 1 55.3 {ref_top vdd} en_b
+        xactive_p sg13_lv_pmos 1 0.13 1 56.35 {active vdd} en_b
+        xnand_test_p sg13_lv_pmos 1 0.13 1 57.4 {en_b vdd} test_en
         xtp sg13_lv_pmos 8 0.13 1 59.4 {test_out buf} en_b
         xsf sg13_lv_pmos 8 0.2 2 63.8 {buf vss buf} filt
     } {
@@ -279,10 +283,16 @@ proc draw_output {} {
         stack 2 4 [expr {$x - 0.3}] 9.6 [expr {$x + 0.3}] 10.4
     }
 
+    # en from its pin: west under the cells to the bias, north to the enable gate, east to the decap
+    rect metal2 72.0 0 72.6 9.2
+    stack 2 4 72.0 8.6 72.6 9.2
+    rect metal4 0 8.6 73.6 9.2
+    rect metal4 73.0 14.0 $width 15.0
+
     # Long lines run on metal4 beside Cout, not under it, to keep rf_out off the detector nodes.
     set hops [list bias [list 36.7 [expr {35.5 + $output_xrbias + 0.16}]]]
-    set ends {test_en 10.0 test_out 10.0 src_det 33.0}
-    foreach {net x} {filt 66.6 mirror 68.0 test_en 69.4 test_out 70.8 en_b 72.2 bias 33.0 src_det 59.8} {
+    set ends {test_en 10.0 test_out 10.0 src_det 33.0 en 8.9}
+    foreach {net x} {active 65.2 filt 66.6 mirror 68.0 test_en 69.4 test_out 70.8 en_b 72.2 en 73.3 bias 33.0 src_det 59.8} {
         set ys {}
         foreach group [list $bottom $bottomgates $top $topgates $hops] {
             if {[dict exists $group $net]} {
@@ -354,4 +364,5 @@ proc draw_output {} {
     pin rf_out metal7 [expr {$width - 1}] [expr {$out_y - 5}] $width [expr {$out_y + 5}]
     pin test_en metal2 69.1 0 69.7 1
     pin test_out metal2 70.5 0 71.1 1
+    pin en metal2 72.0 0 72.6 1
 }

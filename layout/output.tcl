@@ -142,9 +142,19 @@ proc draw_output {} {
         }
     }
     set out_y [expr {74.72 + $plate / 2.0 + $pitch}]
-    rect metal5 64 [expr {$out_y - 5}] 71 [expr {$out_y + 5}]
-    stack 5 7 66.3 [expr {$out_y - 5}] 71 [expr {$out_y + 5}]
-    rect metal7 66.3 [expr {$out_y - 5}] $width [expr {$out_y + 5}]
+
+    # back termination below the right column: its upper edge up to the bottom plates, its lower
+    # edge up to TopMetal2, which climbs the cell's right edge to the rf_out strap
+    set term_y 68.5
+    output_place rppd xrterm 51.5 $term_y {w 28 l 1 bar 0 guard 0}
+    rect metal2 37.0 [expr {$term_y + 0.6}] 64.0 [expr {$term_y + 3.5}]
+    stack 2 5 37.0 [expr {$term_y + 0.6}] 54.0 [expr {$term_y + 3.5}]
+    rect metal5 37.0 [expr {$term_y + 0.6}] 54.0 76.0
+    rect metal2 56.0 [expr {$term_y - 4.0}] 64.0 [expr {$term_y - 0.6}]
+    stack 2 7 56.0 [expr {$term_y - 4.0}] 63.0 [expr {$term_y - 0.8}]
+    rect metal7 56.0 [expr {$term_y - 4.0}] $width [expr {$term_y - 0.8}]
+    rect metal7 73.8 [expr {$term_y - 4.0}] $width [expr {$out_y + 5}]
+    rect metal7 73.8 [expr {$out_y - 5}] $width [expr {$out_y + 5}]
 
     # DETECTOR
     # Tracks: metal3 lines that the strips of each row drop to on metal2

@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: setup layout model lub lub-kit sim test check signoff plot record cost twotone-transistor currents detector-sweep crossings clean
+.PHONY: setup layout model lub lub-kit sim test check signoff plot record cost twotone-transistor currents detector-sweep pd-cw crossings clean
 
 # PYTHON PACKAGES
 # A stamp under build/ marks a machine whose Python already imports every package of requirements.txt.
@@ -96,6 +96,9 @@ currents: setup layout
 
 detector-sweep: setup layout
 	signoff sim signoff/isalna.toml detector_sweep --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5
+
+pd-cw: setup layout
+	signoff sim signoff/isalna.toml pd_cw --corner tt --out build/pd_cw
 
 JOBS ?= 8
 CROSSINGS := ff_low_hot_bcs,ss_low_cold_bcs,ff_high_cold_wcs,ss_high_hot_wcs

@@ -8,7 +8,8 @@ isalna power-down bench, en low at rest, then en edges with the supply up
 * SETTLING TOLERANCE
 * With the M1 and M4 currents both 5% up, S21 at f0 on code 3 rose by 0.32 dB, and with both 5% down
 * it fell by 0.34 dB (AC on the extracted core at tt in its package, vg1 and vg4 pulled by a DC
-* current, run ac_sensitivity of the power-down note). 0.5 dB is then worth 7% of either current.
+* current, run ac_sensitivity in the note Power-down on en). 0.5 dB is then worth 7.2% of the two
+* currents together, taken as 7%.
 .csparam tolerance=0.07
 
 * SUPPLY
@@ -28,8 +29,8 @@ vcascode ls_return 0 0
 xld vdd tank coil_ld
 
 * HOST PINS, CODE 3, BAND LOW
-* Run 1: en low at rest, test_en high from 4 to 7 us to show the detector off in test mode too,
-* en up at 8 us, down at 18 us and up again at 28 us. Run 0: en high from the start.
+* Run 1: en low at rest, test_en high from 2 to 3.5 us to show the detector off in test mode too,
+* en up at 4 us, down at 8 us and up again at 10 us. Run 0: en high from the start.
 vtrim0 trim0_host 0 {vdd}
 rtrim0 trim0_host trim0 1k
 vtrim1 trim1_host 0 {vdd}
@@ -38,10 +39,10 @@ vtrim2 trim2_host 0 0
 rtrim2 trim2_host trim2 1k
 vband band_host 0 0
 rband band_host band 1k
-vtest test_host 0 pwl(0 0 4u 0 4.001u {vdd*run} 7u {vdd*run} 7.001u 0)
+vtest test_host 0 pwl(0 0 2u 0 2.001u {vdd*run} 3.5u {vdd*run} 3.501u 0)
 rtest test_host test_en 1k
-ven en_host 0 pwl(0 {vdd*(run==0)} 8u {vdd*(run==0)} 8.001u {vdd} 18u {vdd} 18.001u {vdd*(run==0)}
-+ 28u {vdd*(run==0)} 28.001u {vdd})
+ven en_host 0 pwl(0 {vdd*(run==0)} 4u {vdd*(run==0)} 4.001u {vdd} 8u {vdd} 8.001u {vdd*(run==0)}
++ 10u {vdd*(run==0)} 10.001u {vdd})
 ren en_host en 1k
 rmeter test_out 0 10meg
 cmeter test_out 0 1p
@@ -76,19 +77,19 @@ save i(vcascode) i(vmeter) i(vdd) i(vdecap)
 * FORCED-ON REFERENCE
 alterparam run=0
 reset
-tran 10n 38u 0 10n
-meas tran forced avg i(vcascode) from=37u to=38u
-meas tran forced_m4 avg i(vmeter) from=37u to=38u
+tran 10n 14u 0 10n
+meas tran forced avg i(vcascode) from=13u to=14u
+meas tran forced_m4 avg i(vmeter) from=13u to=14u
 set forced = $&forced
 set forced_m4 = $&forced_m4
 
 * EN EDGES
 alterparam run=1
 reset
-tran 1n 38u 0 1n
-meas tran rest avg i(vdd) from=1u to=4u
-meas tran rest_test avg i(vdd) from=5u to=7u
-meas tran decap avg i(vdecap) from=1u to=4u
+tran 1n 14u 0 1n
+meas tran rest avg i(vdd) from=0.5u to=2u
+meas tran rest_test avg i(vdd) from=2.5u to=3.5u
+meas tran decap avg i(vdecap) from=0.5u to=2u
 let pd_current_ua = -rest*1e6
 let pd_current_test_ua = -rest_test*1e6
 let decap_current_ua = -decap*1e6
@@ -100,8 +101,8 @@ echo "decap_current_ua = $&decap_current_ua"
 * Errors are taken against the forced-on currents, so a loop that settles anywhere else never
 * settles. An error is masked to zero outside its window, so its last fall through the tolerance
 * is where it settled; one that never settles falls at the window's end.
-let window_first = (time gt 8u) * (time lt 18u)
-let window_second = (time gt 28u) * (time lt 38u)
+let window_first = (time gt 4u) * (time lt 8u)
+let window_second = (time gt 10u) * (time lt 14u)
 let m1_error_first = window_first*abs(i(vcascode)/$forced - 1)
 let m4_error_first = window_first*abs(i(vmeter)/$forced_m4 - 1)
 let m1_error_second = window_second*abs(i(vcascode)/$forced - 1)
@@ -110,13 +111,13 @@ meas tran m1_settled_first when m1_error_first=$&tolerance fall=last
 meas tran m4_settled_first when m4_error_first=$&tolerance fall=last
 meas tran m1_settled_second when m1_error_second=$&tolerance fall=last
 meas tran m4_settled_second when m4_error_second=$&tolerance fall=last
-let turn_on_first_us = (m1_settled_first - 8u)*1e6
+let turn_on_first_us = (m1_settled_first - 4u)*1e6
 if m4_settled_first gt m1_settled_first
-  let turn_on_first_us = (m4_settled_first - 8u)*1e6
+  let turn_on_first_us = (m4_settled_first - 4u)*1e6
 end
-let turn_on_second_us = (m1_settled_second - 28u)*1e6
+let turn_on_second_us = (m1_settled_second - 10u)*1e6
 if m4_settled_second gt m1_settled_second
-  let turn_on_second_us = (m4_settled_second - 28u)*1e6
+  let turn_on_second_us = (m4_settled_second - 10u)*1e6
 end
 let turn_on_us = turn_on_first_us
 if turn_on_second_us gt turn_on_us
@@ -128,9 +129,9 @@ echo "turn_on_us = $&turn_on_us"
 
 * CURRENT RATIOS
 * Read over the last 1 us before the next edge
-meas tran m1_first avg i(vcascode) from=17u to=18u
-meas tran m1_second avg i(vcascode) from=37u to=38u
-meas tran m4_second avg i(vmeter) from=37u to=38u
+meas tran m1_first avg i(vcascode) from=7u to=8u
+meas tran m1_second avg i(vcascode) from=13u to=14u
+meas tran m4_second avg i(vmeter) from=13u to=14u
 let cascode_ma = m1_second*1e3
 let m4_ma = m4_second*1e3
 let forced_ma = $forced*1e3

@@ -27,6 +27,8 @@ The bias devices sit in the open middle of the bias tie ring, the NMOS in two ro
 
 The extracted core holds 148 MOS fingers (91 NMOS, 57 PMOS), 12 more than before. In signoff/isalna_core.toml DRC had no errors and LVS matched (129 devices), with xdecap taken out of ip/isalna_core.spice in a scratch edit, since the decap cell is not drawn on this branch. `make lub` reads 16.2 um.
 
+In a scratch clone of this branch merged with the decap branch at 4abba46 (the en pin kept on Metal2 after test_out, in place of the decap branch's stand-in pin at the decap's edge), DRC had no errors and LVS matched with the unchanged schematic (131 devices). The core then holds 160 MOS fingers (103 NMOS, 57 PMOS), the budget exactly, and `make lub` still reads 16.2 um.
+
 ## Testbench
 
 bench/pd.sp runs the extracted core in its package twice at each corner. A forced-on run ramps the supply with en high and pulls the mirror gate for 10 ns, as the start-up bench does. The en run starts from its operating point with the supply up and en low, takes the supply current from 0.5 to 2 us, raises test_en from 2 to 3.5 us, and then raises en at 4 us, drops it at 8 us and raises it again at 10 us, at a 1 ns step.
@@ -56,7 +58,7 @@ From `signoff sim signoff/isalna.toml pd` on the extracted core, run ext6 of the
 | fast_cold | 0.052 | 0.007 | 0.052 | 0.172 | 1.000 | 2.201 | 2.792 |
 | fast_hot | 9.66 | 2.96 | 9.66 | 0.176 | 1.000 | 3.155 | 3.347 |
 
-The pd_current row binds at tt, where the die and the decap together draw about 0.245 uA against 1 uA. At fast_hot the two together come to about 12.6 uA. The start-up bench, with en tied to the supply through 1 kohm, read a current ratio of 1.000 after every ramp and the brown-out at all five corners on the same netlist (run startup_all).
+The pd_current row binds at tt, where the die and the decap together draw about 0.245 uA against 1 uA. At fast_hot the two together come to about 12.6 uA. In the scratch merge with the decap drawn, the extracted die read 0.242 uA at tt and 12.1 uA at fast_hot, with turn_on_us 0.135 and 0.176 us and current_ratio 1.000 (run merged_pd). The start-up bench, with en tied to the supply through 1 kohm, read a current ratio of 1.000 after every ramp and the brown-out at all five corners on the same netlist (run startup_all).
 
 With the planted fault tests/faults/start_cap_on_vdd.patch applied to a scratch copy, the loop never started after either en edge at any corner (run fault6). current_ratio read 3.1e-6 at tt and at most 1.1e-3 (fast_hot), and turn_on_us read the whole 4 us window at every corner.
 

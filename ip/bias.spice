@@ -66,7 +66,7 @@ xcap_start kick drive cap_cmim w=25u l=25u ; 0.94 pF, still couples a 100 us ram
 
 * POWER-DOWN
 * en_b falls one gate ahead of drive's rise, so the kick hold lets go before the kick arrives.
-* drive's fall pulls kick below vss for a few ns until xhold_kick returns it.
+* drive's fall couples kick below vss, and xhold_kick, already on, returns it.
 xenable_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives five small gates
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xenable_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -7,7 +7,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vlna lna_vdd 0 {vdd}
 vsink sink_drain 0 0.55
 
-xbias vdd 0 vg1 vg4 bias
+xbias vdd 0 vdd vg1 vg4 bias
 
 * M1 LOAD
 xgate_res vg1 g1 0 rppd w=0.5u l=19u b=0

@@ -4,7 +4,7 @@ bias start-up testbench, supply ramps against a forced-on reference
 * RAMPED INSTANCES
 * Each instance and its M1/M2 load ramp from 0 V, in 1 us, 10 ns and 100 us.
 vdd_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
-xramp vdd_ramp 0 vg1_ramp vg4_ramp bias
+xramp vdd_ramp 0 vdd_ramp vg1_ramp vg4_ramp bias
 xgate_ramp vg1_ramp g1_ramp 0 rppd w=0.5u l=19u b=0
 xm1_ramp m1_ramp g1_ramp 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
 + as=19.44p ad=18.24p ps=113.7u pd=105.1u
@@ -15,7 +15,7 @@ xm4_ramp vg4_ramp_drain vg4_ramp 0 0 sg13_lv_nmos w=100u l=0.3u ng=40
 vsink_ramp vg4_ramp_drain 0 0.55
 
 vdd_fast vdd_fast 0 pwl(0 0 10n {vdd})
-xfast vdd_fast 0 vg1_fast vg4_fast bias
+xfast vdd_fast 0 vdd_fast vg1_fast vg4_fast bias
 xgate_fast vg1_fast g1_fast 0 rppd w=0.5u l=19u b=0
 xm1_fast m1_fast g1_fast 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
 + as=19.44p ad=18.24p ps=113.7u pd=105.1u
@@ -26,7 +26,7 @@ xm4_fast vg4_fast_drain vg4_fast 0 0 sg13_lv_nmos w=100u l=0.3u ng=40
 vsink_fast vg4_fast_drain 0 0.55
 
 vdd_slow vdd_slow 0 pwl(0 0 100u {vdd})
-xslow vdd_slow 0 vg1_slow vg4_slow bias
+xslow vdd_slow 0 vdd_slow vg1_slow vg4_slow bias
 xgate_slow vg1_slow g1_slow 0 rppd w=0.5u l=19u b=0
 xm1_slow m1_slow g1_slow 0 0 sg13_lv_nmos w=96u l=0.13u ng=24
 + as=19.44p ad=18.24p ps=113.7u pd=105.1u
@@ -42,7 +42,7 @@ vsink_slow vg4_slow_drain 0 0.55
 * forces the loop on. The source belongs to the testbench and reaches the loop by
 * the hierarchical node name. A 1 ns pulse moves the 4 pF on pgate by only 12 mV.
 vdd_forced vdd_forced 0 {vdd}
-xforced vdd_forced 0 vg1_forced vg4_forced bias
+xforced vdd_forced 0 vdd_forced vg1_forced vg4_forced bias
 ikick xforced.pgate 0 pulse(0 50u 0 1n 1n 10n 1)
 xgate_forced vg1_forced g1_forced 0 rppd w=0.5u l=19u b=0
 xm1_forced m1_forced g1_forced 0 0 sg13_lv_nmos w=96u l=0.13u ng=24

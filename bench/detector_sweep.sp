@@ -16,7 +16,7 @@ vrf rf_a 0 sin({sense_dc} {amp} {f_rf})
 vstep rf_b rf_a sin(0 {step_amp} {f_rf} {t_step})
 rsrc rf_b sense 20
 
-xdet vdd 0 sense test_en test_out detector
+xdet vdd 0 sense test_en vdd test_out detector
 
 * TESTER LOAD
 rtest test_out 0 10meg

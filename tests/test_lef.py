@@ -12,10 +12,6 @@ DATASHEET = ROOT / "doc/datasheet.md"
 SCRIPT = ROOT / "tests/cases/lef_pins.tcl"
 MACRO = "isalna_core"
 
-# Pins drawn before the datasheet's pin table lists them, with the direction and use they must have
-DRAWN_AHEAD = {"en": ("INPUT", "SIGNAL")}
-
-
 def tech_lef():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -80,14 +76,6 @@ def datasheet_pins(path=DATASHEET):
     return pins
 
 
-def expected_pins():
-    """The datasheet's pin table, with the pins drawn ahead of it."""
-    table = datasheet_pins()
-    for name, entry in DRAWN_AHEAD.items():
-        table.setdefault(name, entry)
-    return table
-
-
 def mismatches(lef, table):
     problems = [f"{name} is in the LEF but not in the pin table" for name in sorted(set(lef) - set(table))]
     problems += [f"{name} is in the pin table but not in the LEF" for name in sorted(set(table) - set(lef))]
@@ -104,12 +92,12 @@ def test_pin_table_is_read():
 
 
 def test_lef_pins_match_pin_table():
-    assert mismatches(lef_pins(LEF), expected_pins()) == []
+    assert mismatches(lef_pins(LEF), datasheet_pins()) == []
 
 
 def test_en_is_a_logic_input():
     assert lef_pins(LEF)["en"] == ("INPUT", "SIGNAL")
-    assert expected_pins()["en"] == ("INPUT", "SIGNAL")
+    assert datasheet_pins()["en"] == ("INPUT", "SIGNAL")
 
 
 def test_changed_use_is_rejected(tmp_path):
@@ -118,7 +106,7 @@ def test_changed_use_is_rejected(tmp_path):
     assert count == 1
     copy = tmp_path / "changed_use.lef"
     copy.write_text(changed)
-    assert mismatches(lef_pins(copy), expected_pins()) == ["vss: LEF has INOUT SIGNAL, the pin table INOUT GROUND"]
+    assert mismatches(lef_pins(copy), datasheet_pins()) == ["vss: LEF has INOUT SIGNAL, the pin table INOUT GROUND"]
 
 
 def test_pins_without_direction_or_use_are_rejected(tmp_path):
@@ -126,7 +114,7 @@ def test_pins_without_direction_or_use_are_rejected(tmp_path):
     bare = re.sub(r"\n\s*(DIRECTION|USE) \w+ ;", "", text)
     copy = tmp_path / "bare.lef"
     copy.write_text(bare)
-    problems = mismatches(lef_pins(copy), expected_pins())
+    problems = mismatches(lef_pins(copy), datasheet_pins())
     assert "vdd: LEF has INPUT SIGNAL, the pin table INOUT POWER" in problems
     assert not any(problem.startswith(("trim0", "band", "test_en")) for problem in problems)
 
@@ -137,7 +125,7 @@ def test_missing_pin_is_rejected(tmp_path):
     assert count == 1
     copy = tmp_path / "missing_pin.lef"
     copy.write_text(removed)
-    assert mismatches(lef_pins(copy), expected_pins()) == ["band is in the pin table but not in the LEF"]
+    assert mismatches(lef_pins(copy), datasheet_pins()) == ["band is in the pin table but not in the LEF"]
 
 
 def test_missing_lef_fails(tmp_path):

@@ -33,6 +33,7 @@ M1 and M2 form the PCSNIM cascode. The MIM across M1's gate and source (Cex) set
 | band | input | signal | low for L1 (1.57542 GHz), high for L2 (1.22760 GHz), CMOS level, static |
 | test_en | input | signal | high powers the detector and connects it to test_out |
 | test_out | output | analog | detector DC level in test mode, high impedance otherwise |
+| en | input | signal | high powers the amplifier, low powers it down (bias, detector and decap off, test_out high impedance), CMOS level |
 
 A higher code adds capacitance and lowers the tank frequency by about 2.5% a step, in either band. Code 3 is centred at tt in both bands. With band high an 800 um NMOS switch returns bank_l2 (a fixed MIM and seven binary units on the same trim pins) to vss, which moves the tank from about 3.35 pF to 5.6 pF at code 3. With band low bank_l2 stays in series with the open switch and adds about 0.58 pF, which the L1 fixed MIM gives back. The trim lines and the band line are decoupled to vss on chip (1 pF and 2.7 pF), so the host's drive impedance does not load the tank.
 

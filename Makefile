@@ -116,7 +116,8 @@ clean:
 	rm -rf build
 
 # Outside CI: the committed tree with the package's wires and pads made negligible, at the five
-# corners, for the record of the bare die against the die in its package (doc/notes/package.md)
+# corners, for the record of the bare die against the die in its package (doc/notes/package.md).
+# signoff sim exits non-zero here, since the die tuned in its package misses s11_l2 on ideal pins.
 BARE := build/bare
 
 bare-pins: setup

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The plan for the run cost, the compact core and the second band was read a third time, which gave F15 to F18, and reading the compact core's views as an integrator would gave C5. The table keeps each finding with the test or run that covers it.
+The plan of isalna was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added two cases (R1 and R2). After the first circuit, the changed plan (RF model, mismatch, layout and model) was read again, which gave F10 to F14, and reading the first circuit's netlists and runs gave C1 to C4. The plan for the run cost, the compact core and the second band was read a third time, which gave F15 to F18, and reading the compact core's views as an integrator would gave C5. The plan for the package, the power-down pin and the pin protection was read a fourth time, with scratch runs of the landed core in a package, which gave P1 to P8. P1, P2 and P6 to P8 are built and covered below. P3 to P5 belong to the pin protection, which is not built yet. The table keeps each finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,28 @@ The plan of isalna was reviewed before any design work by readers who had only t
      - medium
      - Each pin gets the direction and use of the pin table before the LEF view is written (vdd power, vss ground, the RF pins analog, the logic pins input signal, test_out output analog), and routing is blocked over the core on every metal that it uses.
      - tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and checks every pin against the datasheet's pin table.
+   * - P1
+     - The extracted core at tt with 0.5 nH on vdd and 0.2 nH on vss read mu 0.48 at 8.1 GHz, and the rf transient stopped at the vdd wire, because the core had no decoupling from vdd to vss.
+     - high
+     - A decap cell beside the output cell: 99 pF of sg13_lv NMOS gate capacitance, returned to vss through an NMOS switch whose 2.2 ohm at tt damps the supply's resonance with the wires near 0.6 GHz (doc/notes/decap.md). Every bench drives the core through board/package.spice.
+     - The stability row at every corner in the package, 1.002 at worst, with mu_min_wires_doubled printed beside it, 1.0005 at worst. bench/supply.sp (`make supply`) gives the die's supply impedance, 4.45 ohm at its peak at tt. The rf transient runs under KLU in the package at every corner and sample.
+   * - P2
+     - With the pads and the rf_out wire the trim moved from code 3 to 2, S11 rose from -21.4 to -12.8 dB and NF from 1.64 to 1.77 dB.
+     - medium
+     - Cfix and the L2 fixed MIMs give back the pads and the vss wire, and Cex and each band's Lg are retuned with the pad in place. In the package the follower's output resistance fell to 24 ohm and S22 failed, so a 12 ohm back termination follows Cout (doc/notes/output-termination.md).
+     - Every rf and rf_l2 row in the package at five corners and in the eight samples, and the project rows spare_codes and spare_codes_l2 at every corner. doc/notes/package.md puts the bare core against the core in its package on the same commit (`make bare-pins`).
+   * - P6
+     - The start-up was kicked only by the supply ramp through its capacitor to vdd, so with vdd steady a rising en would leave the loop in its zero-current state.
+     - high
+     - The start-up capacitor's bottom plate is driven from en through two inverters, and the kick node is held low while en is low (doc/notes/power-down.md).
+     - The pd bench's current ratio after each rising en edge at every corner (row pd_startup), and the start-up bench with en tied to the supply at every corner. The planted fault tests/faults/start_cap_on_vdd.patch leaves the plate on vdd and fails pd_startup at every corner.
+   * - P7
+     - Reading turn-on as S21 within 0.5 dB needs a CW transient of at least 2.5 us at a 10 ps step, about 20 CPU minutes a corner.
+     - medium
+     - Turn-on is read from a bias-only transient at a 1 ns step, settled when the M1 and M4 currents are within 7% of their forced-on values, the change worth 0.5 dB of S21 found by AC at tt.
+     - Row turn_on at every corner (pd bench, 0.19 us at worst). A CW run of the turn-on at tt (`make pd-cw`, outside CI) read S21 within 0.5 dB from 150 ns after en rose, on the drawing before the back termination and the retune.
+   * - P8
+     - A 100 pF thin-oxide NMOS decap left on the supply in power-down draws about 3.1 uA through its gate at 27 C, against the 1 uA row.
+     - medium
+     - The decap returns to vss through the NMOS switch on en, so with en low it holds little voltage and draws 33 nA at tt.
+     - Row pd_current at tt, 0.242 uA for the whole die, with every corner printed and the schematic decap block's own share beside it (pd bench).

@@ -1,38 +1,46 @@
 # isalna
 
-isalna is a low-noise amplifier hard macro for the GNSS L1 band (1.57542 GHz) and, with its band pin high, the L2 band (1.22760 GHz), built from sg13_lv MOS devices of IHP SG13G2 on a 1.2 V supply (1.08 to 1.32 V, -40 to 105 C). A PCSNIM cascode takes the input match and the noise match from a small input device with a MIM across its gate and source. A constant-gm reference on rppd biases it, a source follower drives 50 ohm, and a 3-bit MIM bank trims the output tank. A square-law detector on the follower output lets a production tester centre the tank with a CW source and a voltmeter.
+isalna is a low-noise amplifier hard macro for the GNSS L1 band (1.57542 GHz) and, with its band pin high, the L2 band (1.22760 GHz), built from sg13_lv MOS devices of IHP SG13G2 on a 1.2 V supply (1.08 to 1.32 V, -40 to 105 C). A PCSNIM cascode takes the input match and the noise match from a small input device with a MIM across its gate and source. A constant-gm reference on rppd biases it, a source follower drives 50 ohm through a back termination, and a 3-bit MIM bank trims the output tank. A square-law detector on the follower output lets a production tester centre the tank with a CW source and a voltmeter. The en pin powers the whole core down.
 
-The second band is a mode of the same core. The band pin closes an 800 um NMOS switch that returns a second bank (bank_l2, a fixed MIM and seven binary units on the same trim pins) to vss, which moves the tank from 3.35 pF to about 5.6 pF at code 3. The board takes a 29 nH Lg for L2 in place of the 17 nH one, so the input resonates at 1.2276 GHz with the same Ct. The switch is sized at slow_hot with code 7's capacitance through it, since its resistance appears across the tank as w C / Q. The trim and band lines are decoupled to vss on chip, because with band low the second bank's common node swings with the tank (doc/notes/bank-l2-off-loss.md). The tester centres the tank in either band with the same search, at its own frequency.
+The core is characterised in its package. Every pin has a bond pad, rf_out a 1 nH bond wire, and the supply 0.5 nH to the board's vdd and 0.2 nH of downbonds to its ground (board/package.spice). A decap cell on the die holds 99 pF of MOS capacitance across vdd and vss, damped by the 2.2 ohm of its return switch, so the supply's resonance with the wires near 0.6 GHz is damped and the amplifier stays stable. With en low the switch opens, so the decap holds no voltage and draws almost no gate leakage.
+
+The second band is a mode of the same core. The band pin closes an 800 um NMOS switch that returns a second bank (bank_l2, a fixed MIM and seven binary units on the same trim pins) to vss, which moves the tank from 3.35 pF to about 5.6 pF at code 3. The board takes a 28.5 nH Lg for L2 in place of the 16.8 nH one, so the input resonates at 1.2276 GHz with the same Ct. The switch is sized at slow_hot with code 7's capacitance through it, since its resistance appears across the tank as w C / Q. The trim and band lines are decoupled to vss on chip, because with band low the second bank's common node swings with the tank (doc/notes/bank-l2-off-loss.md). The tester centres the tank in either band with the same search, at its own frequency.
 
 ```
- RF in --Lg*--> rf_in --Cin--> g --[M1 + Cex(g-s), Ls* at source]--[M2 cascode]--> tank --[M3 follower, M4 sink]--> Cout --> rf_out --> 50 ohm
-                                ^                                                 |   |                          |
-                constant-gm rppd reference --Rg                     Ld* to vdd --+   +-- Cfix + bank (trim2..0)  +-- Cdet --> detector --RC--> gate --> test_out
-                                                                                     +-- bank_l2 (trim2..0) --[band switch]-- vss      (test_en)
- * lumped coil model outside the core (board/coils.spice); Lg* has one value for each band
+ RF in --Lg*--> rf_in --Cin--> g --[M1 + Cex(g-s), Ls* at source]--[M2 cascode]--> tank --[M3 follower, M4 sink]--> Cout --Rterm--> rf_out --1 nH--> 50 ohm
+                                ^                                                 |   |                            |
+             constant-gm rppd reference (en) --Rg                   Ld* to vdd --+   +-- Cfix + bank (trim2..0)    +-- Cdet --> detector --RC--> gate --> test_out
+                                                                                     +-- bank_l2 (trim2..0) --[band switch]-- vss        (test_en and en)
+ board vdd --0.5 nH--> vdd ==[decap 99 pF, return switch on en]== vss --0.2 nH--> board ground                a bond pad on every pin
+ * lumped coil model outside the core (board/coils.spice), holding its own bond wire; Lg* has one value for each band
 ```
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, the application circuit of each band, the trim, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the sign-off run in CI on commit cd33bbc (`.ci/run` on a clean clone with ../shared beside it and an empty HOME). Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot. L1 is 1.57542 GHz with band low and the 17 nH Lg. L2 is 1.22760 GHz with band high and the 29 nH Lg, its rows (named with _l2) held to the L1 limits, with S11 and S22 over 1.2174 to 1.2378 GHz and the two tones at 1.2260 and 1.2280 GHz.
+The datasheet (doc/datasheet.md) gives the pins, the package and application circuit of each band, the trim, the power-down, every row with its typical value, its spread over the corners and the mismatch samples, the branch currents and the model. The short table below comes from the sign-off run of commit 0b0b174 (`signoff run signoff/isalna.toml`, whole, on that commit's tree with its layout built, SIGNOFF PASS), and every figure in it is taken in the package. Transistor figures are from the extracted core (Magic's flat netlist of the drawn layout with its wiring capacitance, the kit's RF model on M1, M2 and M3, the package and the lumped coils of board/coils.spice outside), and the worst corner is taken over tt, slow_cold, slow_hot, fast_cold and fast_hot. L1 is 1.57542 GHz with band low and the 16.8 nH Lg. L2 is 1.22760 GHz with band high and the 28.5 nH Lg, its rows (named with _l2) held to the L1 limits, with S11 and S22 over 1.2174 to 1.2378 GHz and the two tones at 1.2260 and 1.2280 GHz.
 
 | Row | Limit | L1 tt | L1 worst corner | L1 mismatch | L2 tt | L2 worst corner | L2 mismatch | Source |
 |---|---|---|---|---|---|---|---|---|
-| CW gain after trim (function) | at least 12 dB | 17.68 dB | 15.75 dB (slow_hot) | | 17.07 dB | 14.68 dB (slow_hot) | | extracted |
-| S21 after trim | at least 12 dB | 18.02 dB | 16.00 dB (slow_hot) | 17.8 to 18.6 dB | 17.28 dB | 14.83 dB (slow_hot) | 17.0 to 17.8 dB | extracted |
-| NF, 290 K source | at most 4.0 dB | 1.64 dB | 2.27 dB (slow_hot) | 1.58 to 1.66 dB | 1.65 dB | 2.25 dB (slow_hot) | 1.60 to 1.67 dB | extracted |
-| S11 over the band | at most -8 dB | -21.4 dB | -12.2 dB (fast_hot) | -21.9 to -20.8 dB | -22.1 dB | -11.1 dB (fast_hot) | -22.2 to -21.6 dB | extracted |
-| S22 over the band | at most -8 dB | -12.9 dB | -9.58 dB (fast_cold) | -13.3 to -12.1 dB | -11.2 dB | -9.13 dB (fast_cold) | -11.5 to -10.6 dB | extracted |
-| S21 peak from the carrier, chosen code | at most 3% | 0.29% | 1.67% (fast_cold) | | 0.33% | 1.01% (slow_cold) | | extracted |
-| Chosen code against best-S21 code | at most 1 step | 0 | 1 (fast_cold) | 0 in every sample | 0 | 0 (every corner) | 0 in every sample | extracted |
-| IIP3 | at least -20 dBm | -14.5 dBm | -16.2 dBm (slow_cold) | | -13.8 dBm | -15.1 dBm (slow_cold) | | model |
-| Model S21 against the transistors | at most 1 dB | 0.26 dB | 0.28 dB (slow_hot) | | 0.10 dB | 0.16 dB (slow_hot) | | model and extracted |
+| CW gain after trim (function) | at least 12 dB | 17.76 dB | 14.94 dB (slow_hot) | | 16.37 dB | 13.28 dB (slow_hot) | | extracted |
+| S21 after trim | at least 12 dB | 18.02 dB | 14.99 dB (slow_hot) | 17.7 to 18.8 dB | 16.53 dB | 13.36 dB (slow_hot) | 16.2 to 17.4 dB | extracted |
+| NF, 290 K source | at most 4.0 dB | 1.66 dB | 2.39 dB (slow_hot) | 1.57 to 1.71 dB | 1.68 dB | 2.40 dB (slow_hot) | 1.60 to 1.73 dB | extracted |
+| S11 over the band | at most -8 dB | -20.6 dB | -12.6 dB (slow_cold) | -23.2 to -19.1 dB | -19.9 dB | -10.8 dB (slow_hot) | -23.9 to -18.4 dB | extracted |
+| S22 over the band | at most -8 dB | -13.9 dB | -11.0 dB (fast_cold) | -14.4 to -12.4 dB | -13.4 dB | -10.9 dB (fast_cold) | -13.8 to -12.3 dB | extracted |
+| S21 peak from the carrier, chosen code | at most 3% | 0.59% | 1.89% (slow_hot) | | 0.61% | 1.60% (slow_cold) | | extracted |
+| Chosen code against best-S21 code | at most 1 step | 0 | 1 (slow_hot) | 0 in every sample | 0 | 0 (every corner) | 0 in every sample | extracted |
+| Spare codes beyond the best-S21 code | at least 1 | 3 | 2 (slow_cold) | | 3 | 1 (slow_cold) | | extracted |
+| IIP3 | at least -20 dBm | -14.9 dBm | -15.6 dBm (slow_cold) | | -13.3 dBm | -14.1 dBm (fast_cold) | | model |
+| Model S21 against the transistors | at most 1 dB | 0.48 dB | 0.54 dB (fast_cold) | | 0.23 dB | 0.27 dB (fast_cold) | | model and extracted |
 | DC power, test mode off | at most 12 mW | 5.71 mW | | | 5.71 mW | | | extracted |
-| Stability, least mu over 0.1 to 100 GHz, both bands | at least 1 | 1.069 | 1.049 (fast_cold, at 0.1 GHz) | | | | | extracted |
-| Stability margin, least mu where S21 is above -20 dB | | 1.61 at 0.35 GHz | 1.40 at 0.32 GHz (fast_hot) | | | | | extracted |
+| Stability, least mu over 0.1 to 100 GHz, both bands | at least 1 | 1.002 | 1.002 (every corner, at 100 GHz) | | | | | extracted |
+| Stability, least mu with every package wire doubled | | 1.0005 | 1.0005 (at 100 GHz) | | | | | extracted |
+| Stability margin, least mu where S21 is above -20 dB | | 1.92 at 0.36 GHz | 1.58 at 0.32 GHz (fast_hot) | | | | | extracted |
 | Start-up, current ratio after every ramp and the brown-out | 0.95 to 1.05 | 1.000 | 1.000 (every corner) | | | | | extracted |
+| Current with en low | at most 1 uA at tt | 0.242 uA | 12.1 uA (fast_hot, no limit) | | | | | extracted |
+| Turn-on after en rises | at most 2 us | 0.134 us | 0.191 us (slow_cold) | | | | | extracted |
+| Start-up on en, current ratio after each rising edge | 0.95 to 1.05 | 1.000 | 1.000 (every corner) | | | | | extracted |
 
-The least mu falls on the sweep's lower edge at every corner, with band high, where mu tends to 1 for reasons that are not margins (the datasheet's Results section), so the margin is read where the amplifier has gain. The trim chose code 3 at tt in both bands, codes 1 at the slow corners and 4 or 5 at the fast ones, so a spare code remains at each end in both bands. At fast_cold in L1 it chose code 4 against a best-S21 code of 5, one step, within the row. With the L2 trim, S21 reads 16.75 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 17.10 dB at 1.246 GHz (GLONASS L2) at tt, and at least 14.14 and 14.91 dB over the corners (slow_hot), with no row on them.
+In the package the least mu falls on the sweep's upper edge at every corner, where the 1 nH rf_out wire leaves a nearly lossless output and mu tends to 1 / |S22|, so the margin is read where the amplifier has gain (the datasheet's Results section). The trim chose code 3 at tt in both bands, codes 1 and 2 at the slow corners and 4 or 5 at the fast ones, and the best-S21 code leaves a spare code at each end in both bands. At slow_hot in L1 it chose code 1 against a best-S21 code of 2, one step, within the row. With the L2 trim, S21 reads 15.83 dB at 1.20714 GHz (Galileo E5b, BeiDou B2I) and 16.46 dB at 1.246 GHz (GLONASS L2) at tt, and at least 12.54 and 13.62 dB over the corners (slow_hot), with no row. doc/notes/package.md puts every rf, stab and dc row of the bare core against the core in its package, on the same commit.
 
 ![S21, S11, S22 and NF at tt](doc/plots/response_tt.png)
 
@@ -40,21 +48,22 @@ The plot is drawn by doc/plots/response.py from the rf bench's tt folder of that
 
 ## Layout
 
-The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: layout/procs.tcl holds the drawing procedures, layout/input.tcl draws the input cell (lna and bias), layout/bank.tcl the bank cell (both banks and the band switch), layout/output.tcl the output cell (buffer and detector), and layout/isalna_core.tcl places the three cells side by side, runs vg4 across the bank, labels the pins, gives each its LEF direction and use, blocks routing over the core and writes the GDS and the LEF view. `make layout` writes build/gds/isalna_core.gds and build/lef/isalna_core.lef. A short KLayout step (layout/add_extblock.py) adds the resistor marker (EXTBlock) that Magic leaves out of rppd in the GDS, without which no resistor is extracted. The signal runs left to right: rf_in, Cin and Cex into the M1 and M2 array, the tank band on TopMetal2 over the bank, then the follower and Cout to rf_out, with the detector below the follower.
+The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: layout/procs.tcl holds the drawing procedures, layout/input.tcl draws the input cell (lna and bias), layout/bank.tcl the bank cell (both banks and the band switch), layout/output.tcl the output cell (buffer and detector), layout/decap.tcl the decap cell, and layout/isalna_core.tcl places the four cells side by side, runs vg4 and en across the bank, carries rf_out over the decap to the right edge, labels the pins, gives each its LEF direction and use, blocks routing over the core and writes the GDS and the LEF view. `make layout` writes build/gds/isalna_core.gds and build/lef/isalna_core.lef. A short KLayout step (layout/add_extblock.py) adds the resistor marker (EXTBlock) that Magic leaves out of rppd in the GDS, without which no resistor is extracted. The signal runs left to right: rf_in, Cin and Cex into the M1 and M2 array, the tank band on TopMetal2 over the bank, then the follower, Cout and the back termination to rf_out, with the detector below the follower, and the decap at the right end.
 
 ![Layout of isalna_core](doc/plots/layout.png)
 
 | Cell | Size | Layout |
 |---|---|---|
-| input | 80 x 200 um | M1 and M2 in one diffusion row, 8 fingers of 12 um each with drains merged, the 1:8 replica pair at the row's end and dummies at both ends, in its own tie ring. The M1 source runs about 59 um to the ls pin on TopMetal2. The constant-gm pair as x W W U W W x in 4 um fingers, the PMOS mirror as one row of 24 um fingers with the diode and unit mirror in the middle and the vg1 and vg4 fingers spread symmetrically about them. The eight decoupling MIMs sit over the bias devices |
+| input | 80 x 200 um | M1 and M2 in one diffusion row, 8 fingers of 12 um each with drains merged, the 1:8 replica pair at the row's end and dummies at both ends, in its own tie ring. The M1 source runs about 59 um to the ls pin on TopMetal2. The constant-gm pair as x W W U W W x in 4 um fingers, the PMOS mirror as one row of 24 um fingers with the diode and unit mirror in the middle and the vg1 and vg4 fingers spread symmetrically about them. The eight decoupling MIMs sit over the bias devices. The en inverters and holds sit in the middle of the bias tie ring under a tie strip of their own, the PMOS in their own well |
 | bank | 115.6 x 200 um | Three columns. The L1 bank: seven identical unit cells in the order 2 1 2 0 2 1 2 under the tank band, each switch in two 27 um fingers with its drain in the middle, and the four fixed MIM units below them. bank_l2: its seven units in the same order beside them, each switch one 27 um finger returned to a common node on Metal4, which runs down to the two fixed MIMs and over the band switch (8 upright fingers of 100 um, source straps to the vss planes on both sides). The trim and band decoupling MIMs, each with a via stack to its own line at the right edge |
-| output | 76 x 200 um | M3 in 6 fingers of 20 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3. The buffer and the detector each sit in a tie ring |
+| output | 76 x 200 um | M3 in 6 fingers of 20 um, M4 in 4 fingers of 18 um, Cout as six MIM units over the middle of the cell, the 12 ohm back termination (rppd, 28 by 1 um) below its right column, and rf_out up the cell's right edge on TopMetal2. The detector's bias copy, detector device and offset sink interdigitated as A B C C B A, its PMOS mirror as 3 1 2 3 3 2 1 3, and its enable gate (a NAND of test_en and en). The buffer and the detector each sit in a tie ring |
+| decap | 63.2 x 200 um | The return switch (two fingers of 125 um) at the left edge and two halves of five 157.5 by 5 um gate fingers, between substrate tie columns. Each gate contacted at both ends and lifted to a vdd plane over its half, the bottom plate on Metal2, Metal4 and Metal5 strips to the vss rail, no plane wider than 29.4 um. The top metals are clear for rf_out |
 
-In the CI run of cd33bbc, signoff/isalna_core.toml reported zero errors in the kit's DRC deck, an LVS match (124 devices, 12 ports), the LEF view passed and an area of 54,316 um² (271.6 um by 200 um), against the plan's 0.06 mm². The extracted core holds 136 MOS fingers (84 NMOS and 52 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 150, 22 of them in the kit's RF form (M1 8, M2 8, M3 6). bank_l2 adds 23 of them (7 unit switches, 7 pull-ups, the 8 band-switch fingers and the band pull-up).
+`signoff run signoff/isalna_core.toml` on commit 03f294e, whose layout 0b0b174 keeps, reported zero errors in the kit's DRC deck, an LVS match (140 devices, 13 ports), the LEF view passed and an area of 66,956 um² (334.8 um by 200 um), against the plan's 0.07 mm² with the decap. The extracted core holds 160 MOS fingers (103 NMOS and 57 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 160, 22 of them in the kit's RF form (M1 8, M2 8, M3 6). bank_l2 has 23 of them, the decap 12 and the power-down 12.
 
-The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. Every metal is then blocked over at least 99.8% of the core, the rest being Magic's clearance round the pins. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
+The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins, en among them, INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. Every metal is then blocked over at least 99.8% of the core, the rest being Magic's clearance round the pins. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
 
-The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 16.2 um (`make check` in the same CI run). The pending list keeps this as a 'tool:' row.
+The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 16.2 um (`make lub` on commit 03f294e). The pending list keeps this as a 'tool:' row.
 
 ## Run cost
 
@@ -90,13 +99,13 @@ All four planted faults were caught in that run: the start-up that never release
 
 | Folder | Contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit a block: lna, bias, buffer, bank, bank_l2, detector, and isalna_core |
+| ip/ | one hand-written SPICE subcircuit a block: lna, bias, buffer, bank, bank_l2, detector, decap, and isalna_core |
 | layout/ | the Magic scripts, one a cell, with their drawing procedures and the core script, the EXTBlock step and the LU.b check |
-| board/ | lumped coils, with a gate coil for each band |
+| board/ | lumped coils, with a gate coil for each band, the package, and the scripts that extract the bond pad's capacitance (board/pad/) |
 | model/ | the Verilog-A model |
-| bench/ | benches: rf (both bands, rf_l2 with --band l2), stab, model, twotone (command benches in Python), dc, startup (decks), and block and datasheet benches |
+| bench/ | benches: rf (both bands, rf_l2 with --band l2), stab, model, twotone (command benches in Python), dc, startup, pd (decks), and block and datasheet benches (supply, pd_cw and others) |
 | isalna/ | measurement, model fit, trim and ngspice session code |
-| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests, with their inputs in tests/cases/ (the bare-pins patch among them) and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run outside CI |
 | doc/ | datasheet, trim record, design review, crossings, detector sweep, notes on design failures, plots and their generators |
@@ -107,7 +116,7 @@ The project needs `signoff`, the machine's sign-off command, with ngspice 45, Op
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws the core, trims and measures it in both bands at tt with `signoff sim` and prints the rows |
+| `make sim` | draws the core, trims and measures it in its package in both bands at tt with `signoff sim` and prints the rows |
 | `make test` | runs the pytest tests |
 | `make check` | the test command of CI: the tests, the LU.b check on the drawn core, then `signoff run` on every configuration in signoff/ |
 | `make layout` | writes build/gds/isalna_core.gds and the LEF view build/lef/isalna_core.lef |
@@ -115,7 +124,11 @@ The project needs `signoff`, the machine's sign-off command, with ngspice 45, Op
 | `make plot` | runs the codes benches of both bands at tt and redraws doc/plots/codes_tt.png, doc/plots/codes_l2_tt.png and doc/plots/layout.png |
 | `make record RUN=folder` | writes the trim record (doc/trim-run.md), the datasheet's rows table and the readings, response and two-tone plots from a whole sign-off run of isalna.toml |
 | `make cost RUN=folder` | prints the CPU minutes by bench of a whole sign-off run of isalna.toml and of isalna_core.toml beside it |
-| `make crossings` | the four crossings on the extracted core (doc/crossings.md), outside CI |
+| `make crossings` | the four crossings on the extracted core in its package (doc/crossings.md), outside CI |
+| `make supply` | the die's supply impedance through the package at tt, slow_hot and fast_cold, outside CI |
+| `make pd-cw` | a CW transient through the turn-on at tt, outside CI |
+| `make bare-pins` | the rf, rf_l2, stab and dc benches at the five corners on a copy of the committed tree whose package is made negligible, for doc/notes/package.md, outside CI |
+| `make pad-cap` | Magic's capacitance of the kit's 70 um bondpad, the package's pad, outside CI |
 | `make twotone-transistor` | coherent two-tone IIP3 on the extracted transistors at tt and slow_cold, outside CI |
 | `make currents` | branch currents at rest at the five corners, outside CI |
 | `make detector-sweep` | detector readings from 10 to 200 mV peak, time constant, ripple and test-mode current at the five corners (doc/detector-sweep.md), outside CI |
@@ -125,5 +138,5 @@ Every target that runs Python installs requirements.txt first where an import fa
 
 ## Open items
 
-signoff/pending holds the 'tool:' row for LU.b.
+signoff/pending holds the 'tool:' row for LU.b and the pin protection, which is not built yet: the protection of every pin for 2 kV HBM, the rail clamp, the product cell isalna, the esd bench with its rows and the tester program on instruments.
 

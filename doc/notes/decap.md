@@ -66,7 +66,7 @@ The cell isalna_decap is 63.2 by 200 um and sits right of the output cell. From 
 - Each gate is contacted at both ends. The gate bars are widened away from the strips and lifted to a metal3 plane over each half, which joins the vdd rail.
 - The bottom plate is metal2 over every strip, one plate for each half and the switch drain, joined by bridges over the middle tie column.
 - Metal4 and metal5 strips over the cell carry the switch current down to the vss rail. The kit asks for slits in metal wider than 30 um, so no plane is wider than 29.4 um.
-- en enters on a metal4 stub at the left edge, y 14 to 15 um, which runs to the switch's gate bar.
+- en enters on a metal4 stub at the left edge, y 14 to 15 um, which runs to the switch's gate bar, and reaches it from the en pin on Metal4 under the output cell.
 - The top metals are left clear, and the core carries rf_out across the cell on TopMetal2 at y 115.61 to 125.61 um to its new right edge.
 
 Every N+ region in the cell lies within 14.1 um of a tie (layout/check_lub.py on the cell alone). On the whole core `make lub` reads 16.2 um as before, set elsewhere.
@@ -93,5 +93,4 @@ bench/supply.sp puts the core in its package with en high through 1 kohm, inject
 ## Open points
 
 - The decap's own series resistance is an estimate by hand and is not in any simulation. By the lumped model it leaves the real supply overdamped, with about 1.8 ohm more at L1 than the simulation shows.
-- The en pin is labelled in layout/isalna_core.tcl only until the power-down branch routes en. Until the datasheet's pin table has an en row, tests/test_lef.py fails on the extra LEF pin.
-- The rows of signoff/isalna.toml (rf, stab and the rest) have not been rerun with the decap drawn.
+- Every row of signoff/isalna.toml has since run with the decap drawn, in the sign-off run of commit 0b0b174 (the datasheet).

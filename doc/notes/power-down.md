@@ -25,15 +25,14 @@ In the detector, en_b is now the NAND of test_en and en, and active is its inver
 
 The bias devices sit in the open middle of the bias tie ring, the NMOS in two rows under a new substrate tie strip and the PMOS in a well of their own. en reaches the core's bottom edge on Metal2 after test_out, runs west on Metal4 at y 8.6 to 9.2 um under the output and bank cells to the bias, north on Metal4 to the detector's enable gate, and east on Metal4 at y 14 to 15 um to the decap cell's edge.
 
-The extracted core holds 148 MOS fingers (91 NMOS, 57 PMOS), 12 more than before. In signoff/isalna_core.toml DRC had no errors and LVS matched (129 devices), with xdecap taken out of ip/isalna_core.spice in a scratch edit, since the decap cell is not drawn on this branch. `make lub` reads 16.2 um.
+With the decap drawn beside it, the extracted core holds 160 MOS fingers (103 NMOS, 57 PMOS), the budget exactly, 12 of them these. signoff/isalna_core.toml gave zero DRC errors and an LVS match on commit 03f294e, and `make lub` reads 16.2 um.
 
-In a scratch clone of this branch merged with the decap branch at 4abba46 (the en pin kept on Metal2 after test_out, in place of the decap branch's stand-in pin at the decap's edge), DRC had no errors and LVS matched with the unchanged schematic (131 devices). The core then holds 160 MOS fingers (103 NMOS, 57 PMOS), the budget exactly, and `make lub` still reads 16.2 um.
 
 ## Testbench
 
 bench/pd.sp runs the extracted core in its package twice at each corner. A forced-on run ramps the supply with en high and pulls the mirror gate for 10 ns, as the start-up bench does. The en run starts from its operating point with the supply up and en low, takes the supply current from 0.5 to 2 us, raises test_en from 2 to 3.5 us, and then raises en at 4 us, drops it at 8 us and raises it again at 10 us, at a 1 ns step.
 
-- pd_current_ua is the supply current with en and test_en low. Beside it, decap_current_ua is a separate instance of the schematic decap block on the same supply with en at vss, because the extracted core holds no decap until that cell is drawn.
+- pd_current_ua is the die's supply current with en and test_en low, the drawn decap included. Beside it, decap_current_ua is a separate instance of the schematic decap block on the same supply with en at vss, for the decap's own share.
 - turn_on_us is the later of the two rising edges, each measured until the M1 current (in the Ls return) and the M4 current stay within 7% of the forced-on currents. M4's extracted fingers have no fixed names, so a copy of M4 on the bench takes their gate, drain and source voltages.
 - current_ratio is the cascode current over the last microsecond before the next edge, 3 to 4 us after each rising edge, over the forced-on current, the one furthest from 1.
 
@@ -47,6 +46,8 @@ The 7% comes from an AC run on the extracted core at tt in its package, on code 
 So 0.5 dB of S21 is worth 5% times 0.5 / 0.34, 7.2% of both currents, and the bench takes 7%. The scratch deck drives the die as the pd bench does with en high, adds `iinj1 0 xdut.vg1 dc {inj1}` and `iinj4 0 xdut.vg4 dc {inj4}`, finds the injections for 5% from the slopes at 10 uA and 2 uA, and reads S21 as 2 v(p2) for a 1 V EMF from `ac lin 1 1.57542g 1.57542g`.
 
 ## Results
+
+The datasheet's Power-down section gives the figures of the sign-off run of commit 0b0b174, with the decap drawn and the core retuned in its package. The table below is the first cut's, before the decap was drawn.
 
 From `signoff sim signoff/isalna.toml pd` on the extracted core, run ext6 of the bench as committed with this note, with xdecap taken out of the schematic so that LVS names the nets. The decap column is the schematic decap alone. Each corner took 45 to 54 CPU seconds.
 
@@ -64,7 +65,7 @@ With the planted fault tests/faults/start_cap_on_vdd.patch applied to a scratch 
 
 ## CW turn-on at tt
 
-bench/pd_cw.sp (`make pd-cw`, outside CI) applies -30 dBm at 1.57542 GHz through 50 ohm and the board's 17 nH Lg from the operating point with en low, raises en at 100 ns, and reads S21 over windows of 16 carrier periods at a 10 ps step, on code 3. On the extracted core (run pd_cw_tt of commit 792c505, 5.6 CPU minutes):
+bench/pd_cw.sp (`make pd-cw`, outside CI) applies -30 dBm at 1.57542 GHz through 50 ohm and the board's Lg (17 nH at that commit) from the operating point with en low, raises en at 100 ns, and reads S21 over windows of 16 carrier periods at a 10 ps step, on code 3. On the extracted core (run pd_cw_tt of commit 792c505, 5.6 CPU minutes):
 
 | Window start after en rises | S21 (dB) |
 |---|---|

@@ -1,16 +1,5 @@
 set ::decap_width 63.2
 
-# A kit device with its own origin at cx cy
-proc decap_place {generator name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}[dict merge [sg13g2::${generator}_defaults] {doports 0} $params]
-    select cell $name
-    set cell [instance list celldef]
-    delete
-    getcell $cell child 0 0 parent ${cx}um ${cy}um
-    select clear
-}
-
 # Substrate tie column on metal1, from the vss rail to the vdd rail
 proc decap_tie {x1 x2} {
     rect {psd metal1} $x1 2.0 $x2 198.0
@@ -42,12 +31,12 @@ proc draw_decap {} {
     # DEVICES
     # Both ends of every gate are contacted, which quarters the poly's share of the series resistance.
     foreach cx $caps name {cap_a cap_b} {
-        decap_place sg13_lv_nmos $name $cx $cap_y {w 157.5 l 5 nf 5 conn_gates 1 viagate 0}
+        device_at sg13_lv_nmos $name $cx $cap_y {w 157.5 l 5 nf 5 conn_gates 1 viagate 0}
     }
     # The generator calls the middle strip the source, so viasrc lifts the drain to metal2 alone.
     # With no top contact it centres its bounding box, which reaches 0.19 um further below the
     # channel than above it.
-    decap_place sg13_lv_nmos switch $switch_x [expr {($switch_bottom + $switch_top) / 2.0 - 0.095}] \
+    device_at sg13_lv_nmos switch $switch_x [expr {($switch_bottom + $switch_top) / 2.0 - 0.095}] \
         {w 125 l 0.13 nf 2 conn_gates 1 topc 0 viagate 0 viasrc 100 viadrn 0}
 
     # SUBSTRATE TIES

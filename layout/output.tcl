@@ -4,17 +4,6 @@ set output_xcsd 22.63        ;# source cap side, two units
 set output_xrbias 29.0       ;# tap resistor length
 set output_xrl 170.0         ;# filter load length, drawn as two segments
 
-# A kit device with its own origin at cx cy
-proc output_place {generator name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}[dict merge [sg13g2::${generator}_defaults] {doports 0} $params]
-    select cell $name
-    set cell [instance list celldef]
-    delete
-    getcell $cell child 0 0 parent ${cx}um ${cy}um
-    select clear
-}
-
 # Tie ring, its base widened under the vss rail and cut at the listed pin gaps
 proc output_ring {x1 y1 x2 y2 {gaps {}}} {
     set base [expr {$y1 + 2.0}]
@@ -38,7 +27,7 @@ proc output_ring {x1 y1 x2 y2 {gaps {}}} {
 
 # Wide-finger NMOS: even strips to a metal3 bar at the right, odd strips lifted to metal6, gates tied by a stub at the left
 proc output_strapped {name fingers finger length cx cy straps} {
-    output_place sg13_lv_nmos $name $cx $cy [list w $finger l $length nf $fingers conn_gates 1]
+    device_at sg13_lv_nmos $name $cx $cy [list w $finger l $length nf $fingers conn_gates 1]
     set half [expr {$fingers * ($length + 0.38) / 2.0}]
     set top [expr {$cy + $finger / 2.0}]
     set bottom [expr {$cy - $finger / 2.0}]
@@ -130,7 +119,7 @@ proc draw_output {} {
         for {set j 0} {$j < 3} {incr j} {
             set unit_x [expr {4.4 + $plate / 2.0 + $pitch * $i}]
             set unit_y [expr {74.72 + $plate / 2.0 + $pitch * $j}]
-            output_place cap_cmim xcout$i$j $unit_x $unit_y [list w $unit l $unit]
+            device_at cap_cmim xcout$i$j $unit_x $unit_y [list w $unit l $unit]
             if {$i == 0} {
                 rect metal6 [expr {$unit_x + 10}] [expr {$unit_y - 3}] [expr {$unit_x + $pitch - 10}] [expr {$unit_y + 3}]
                 rect metal5 [expr {$unit_x + 10}] [expr {$unit_y - 5}] [expr {$unit_x + $pitch - 10}] [expr {$unit_y + 5}]
@@ -146,7 +135,7 @@ proc draw_output {} {
     # back termination below the right column: its upper edge up to the bottom plates, its lower
     # edge up to TopMetal2, which climbs the cell's right edge to the rf_out strap
     set term_y 68.5
-    output_place rppd xrterm 51.5 $term_y {w 28 l 1 bar 0 guard 0}
+    device_at rppd xrterm 51.5 $term_y {w 28 l 1 bar 0 guard 0}
     rect metal2 37.0 [expr {$term_y + 0.6}] 64.0 [expr {$term_y + 3.5}]
     stack 2 5 37.0 [expr {$term_y + 0.6}] 54.0 [expr {$term_y + 3.5}]
     rect metal5 37.0 [expr {$term_y + 0.6}] 54.0 76.0
@@ -200,7 +189,7 @@ proc draw_output {} {
     # The kit's 0.5 um devices put their strip vias too near the gate via, so their strips get vias of ours lower down
     set narrow {viasrc 0 viadrn 0}
     foreach {name device w l nf cx cy strips gate below above} $rows {
-        output_place $device $name $cx $cy [dict merge [list w $w l $l nf $nf conn_gates [expr {$nf > 1}] botc 0] [expr {$w < 1 ? $narrow : {}}]]
+        device_at $device $name $cx $cy [dict merge [list w $w l $l nf $nf conn_gates [expr {$nf > 1}] botc 0] [expr {$w < 1 ? $narrow : {}}]]
         set pitch [expr {$l + 0.38}]
         set k 0
         foreach net $strips {
@@ -221,7 +210,7 @@ proc draw_output {} {
 
     # dummies at both ends of the bottom row, gates jogged down to vss
     foreach cx {35.8 51.2} {
-        output_place sg13_lv_nmos dummy_[expr {$cx < 40 ? 0 : 1}] $cx 24.6 {w 8 l 0.13 nf 1 botc 0}
+        device_at sg13_lv_nmos dummy_[expr {$cx < 40 ? 0 : 1}] $cx 24.6 {w 8 l 0.13 nf 1 botc 0}
         foreach x [list [expr {$cx - 0.255}] [expr {$cx + 0.255}]] {
             output_drop spans $x 20.6 [dict get $bottom vss]
         }
@@ -259,7 +248,7 @@ proc draw_output {} {
 
     # resistors between the rows
     foreach {name x net} {xrsb 55.0 src_bias xrsd 57.0 src_det xrss 59.0 src_sub} {
-        output_place rppd $name $x 10.5 {w 0.5 l 5 bar 0 guard 0}
+        device_at rppd $name $x 10.5 {w 0.5 l 5 bar 0 guard 0}
         output_drop spans $x 13.3 [dict get $bottom $net]
         rect metal1 [expr {$x - 0.23}] 5.3 [expr {$x + 0.23}] 7.9
         rect metal2 [expr {$x - 0.18}] 7.2 [expr {$x + 0.18}] 7.95
@@ -267,13 +256,13 @@ proc draw_output {} {
 
     set y1 35.5
     set y2 [expr {$y1 + $output_xrbias + 0.86}]
-    output_place rppd xrbias 36.0 [expr {($y1 + $y2) / 2.0}] [list w 0.5 l $output_xrbias bar 0 guard 0]
+    device_at rppd xrbias 36.0 [expr {($y1 + $y2) / 2.0}] [list w 0.5 l $output_xrbias bar 0 guard 0]
     output_drop spans 36.0 [expr {$y1 + 0.2}] [dict get $bottomgates gate]
     output_drop spans 36.0 [expr {$y2 - 0.2}] [expr {$y2 - 0.7}]
 
     set y1 36.0
     set y2 [expr {$y1 + 120.86}]
-    output_place rppd xrref 34.6 [expr {($y1 + $y2) / 2.0}] {w 0.5 l 120 bar 0 guard 0}
+    device_at rppd xrref 34.6 [expr {($y1 + $y2) / 2.0}] {w 0.5 l 120 bar 0 guard 0}
     output_drop spans 34.6 [expr {$y1 + 0.2}] [expr {$y1 + 0.7}]
     output_drop spans 34.6 [expr {$y2 - 0.2}] [dict get $top ref_top]
 
@@ -281,7 +270,7 @@ proc draw_output {} {
     set y2 156.0
     set y1 [expr {$y2 - $length - 0.86}]
     foreach name {xrl_0 xrl_1} x {68.8 71.5} {
-        output_place rppd $name $x [expr {($y1 + $y2) / 2.0}] [list w 1 l $length bar 0 guard 0]
+        device_at rppd $name $x [expr {($y1 + $y2) / 2.0}] [list w 1 l $length bar 0 guard 0]
     }
     rect metal1 68.3 $y1 72.0 [expr {$y1 + 0.45}]
     rect metal1 71.5 [expr {$y2 - 0.45}] 73.5 $y2
@@ -323,7 +312,7 @@ proc draw_output {} {
     set row_top 30.0
     set row_bottom 34.7
     set side 9.6
-    output_place cap_cmim xcdet [expr {16.0 + $side / 2.0 + 0.6}] [expr {$row_top - $side / 2.0 - 0.6}] [list w $side l $side]
+    device_at cap_cmim xcdet [expr {16.0 + $side / 2.0 + 0.6}] [expr {$row_top - $side / 2.0 - 0.6}] [list w $side l $side]
     rect metal6 13.0 [expr {$row_top - 9.0}] 17.5 [expr {$row_top - 3.0}]
     rect metal5 22.8 [expr {$row_top - 0.5}] 25.2 33.4
     stack 3 5 22.8 30.4 25.2 33.4
@@ -331,7 +320,7 @@ proc draw_output {} {
 
     set side 18.0
     set x [expr {29.0 + $side / 2.0 + 0.6}]
-    output_place cap_cmim xcb $x [expr {$row_top - $side / 2.0 - 0.6}] [list w $side l $side]
+    device_at cap_cmim xcb $x [expr {$row_top - $side / 2.0 - 0.6}] [list w $side l $side]
     stack 4 6 31.8 30.3 34.2 32.9
     rect metal6 31.8 28.5 34.2 32.9
     rect metal5 40.0 2.5 44.0 12.0
@@ -340,7 +329,7 @@ proc draw_output {} {
 
     set side $output_xcf
     set x 53.0
-    output_place cap_cmim xcf $x [expr {$row_top - $side / 2.0 - 0.6}] [list w $side l $side]
+    device_at cap_cmim xcf $x [expr {$row_top - $side / 2.0 - 0.6}] [list w $side l $side]
     rect metal5 47.5 [expr {$row_top - 4.0}] [expr {$x - $side / 2.0}] [expr {$row_top - 1.0}]
     stack 4 6 51.8 30.3 54.2 32.9
     rect metal4 52.7 18.2 53.3 30.3
@@ -352,7 +341,7 @@ proc draw_output {} {
     set plate [expr {$side + 1.2}]
     set y [expr {$row_bottom + $plate / 2.0}]
     foreach name {xcsd_0 xcsd_1} x [list [expr {16.0 + $plate / 2.0}] [expr {16.0 + $plate / 2.0 + $plate + 1.67}]] {
-        output_place cap_cmim $name $x $y [list w $side l $side]
+        device_at cap_cmim $name $x $y [list w $side l $side]
     }
     set gap [expr {16.0 + $plate}]
     rect metal5 [expr {$gap - 1.0}] [expr {$y - 5}] [expr {$gap + 2.67}] [expr {$y + 5}]

@@ -12,6 +12,17 @@ proc device {generator name x y params} {
     magic::gencell sg13g2::$generator $name {*}[dict merge [sg13g2::${generator}_defaults] {doports 0} $params]
 }
 
+# A kit device with its own origin at cx cy
+proc device_at {generator name cx cy params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}[dict merge [sg13g2::${generator}_defaults] {doports 0} $params]
+    select cell $name
+    set cell [instance list celldef]
+    delete
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    select clear
+}
+
 # Metal pads on every level from low to high, with the vias between them
 proc stack {low high x1 y1 x2 y2} {
     for {set level $low} {$level <= $high} {incr level} {

@@ -67,33 +67,35 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 
 ## Run cost
 
-Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, and the tester dwells 35 ns a code.
+Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, the decap in ten fingers of 157.5 um and its switch in two, and the tester dwells 35 ns a code.
 
-- One rf run at tt on the extracted core took 2.4 CPU minutes (142 s) on an idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1` in the CI clone of commit cd33bbc), against the plan's 3.
-- The whole CI run (`.ci/run` on a clean clone of commit cd33bbc, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 22 min 2 s on 8 cores and 135.3 CPU minutes (user 133.8 and system 1.5, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes for both bands.
+- One rf run at tt on the extracted core in its package took 1.5 CPU minutes (89 s) on an idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1` on commit 0b0b174's layout), against the plan's 3.
+- CI_WHOLE_RUN
 
-The budget was first missed with the second band (204.5 CPU minutes in the CI run of 5d3144d), and four attempts are recorded in doc/notes/run-cost-l2.md. The start-up bench runs one board five times from the dead circuit, in place of five boards in one deck from zero node voltages, and M3 is drawn in 6 fingers of 20 um in place of 12 of 10 um (169.9 CPU minutes in the CI run of ca61430). M1 and M2 in 4 fingers of 24 um were tried and went back to 8 of 12 um, since the 12 um replica then set 2.33 mA in the cascode against 1.96. The tester's dwell came down from 40 to 35 ns a code, five times the slowest crossing's 4.8 ns detector time constant (rounded up to 5 ns) plus the 10 ns reading, and the CW-gain transient from 40 to 30 ns. The rf bench runs its transients and AC sweeps under ngspice's KLU solver and its noise on a copy of the deck with the Sparse solver, because ngspice refuses .noise under KLU. Against the CI run of e48d549 (165.8 CPU minutes), every figure but the CW gain and the readings was the same to the last digit, the CW gain moved by under 0.001 dB and the detector contrast by under 0.3 mV. A 30 ns dwell failed two of the crossings, where the reading had not settled by the dwell's end (doc/crossings.md).
+The package, the decap, en and the back termination added 24 MOS fingers and the pd bench with its fault, and the stab bench now sweeps every code twice, the second time with the package's wires doubled. The rf bench still runs its transients and AC sweeps under ngspice's KLU solver, which stopped at the vdd wire while the core had no decap and runs with it, and its noise on a copy of the deck with the Sparse solver, because ngspice refuses .noise under KLU.
 
-CPU minutes by bench in the CI run of cd33bbc, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
+CPU minutes by bench in the sign-off run of commit 0b0b174, from `make cost` (doc/cpu_table.py), with the core's own configuration from `signoff run signoff/isalna_core.toml` on 03f294e. Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| isalna | rf_l2 | 13 | 43.6 |
-| isalna | rf | 13 | 39.0 |
-| isalna | model | 5 | 21.0 |
-| isalna | fault sink_mirror_slip (twotone) | 5 | 7.2 |
-| isalna | twotone | 5 | 6.9 |
-| isalna | stab | 5 | 4.2 |
-| isalna | fault start_release_open (startup) | 5 | 3.6 |
-| isalna | startup | 5 | 3.6 |
-| isalna | fault band_common_short (rf) | 1 | 2.9 |
-| isalna | dc | 2 | 0.5 |
-| isalna_core | dc | 1 | 0.2 |
-| all | simulation | | 132.7 |
+| isalna | rf | 13 | 24.1 |
+| isalna | rf_l2 | 13 | 20.1 |
+| isalna | model | 5 | 10.8 |
+| isalna | stab | 5 | 5.6 |
+| isalna | pd | 5 | 4.6 |
+| isalna | twotone | 5 | 4.4 |
+| isalna | fault start_cap_on_vdd (pd) | 5 | 3.7 |
+| isalna | fault sink_mirror_slip (twotone) | 5 | 3.5 |
+| isalna | startup | 5 | 2.2 |
+| isalna | fault start_release_open (startup) | 5 | 2.0 |
+| isalna | fault band_common_short (rf) | 1 | 1.5 |
+| isalna | dc | 2 | 0.2 |
+| isalna_core | dc | 1 | 0.1 |
+| all | simulation | | 82.7 |
 
-The rf and rf_l2 benches are about 60% of the cost, each run being the eight trim transients of 35 ns at a 10 ps step and the CW-gain transient, the AC runs and the noise. With eight runs sharing the machine each took 2.9 to 3.6 CPU minutes.
+The rf and rf_l2 benches are over half the cost, each run being the eight trim transients of 35 ns at a 10 ps step and the CW-gain transient, the AC runs and the noise. With eight runs sharing the machine each took 1.5 to 2.1 CPU minutes.
 
-All four planted faults were caught in that run: the start-up that never releases failed the startup row at every corner (1.06 to 1.99), the starved follower sink failed the iip3 row on the model at slow_cold (-20.57 dBm) and fast_cold, the slip in the bank order failed LVS, and the second bank's common node tied to vss (tests/faults/band_common_short.patch, schematic and layout alike) failed function_tt at 6.27 dB. With M3 in 6 fingers the sink fault now fails iip3 at two corners, where with 12 it failed at fast_cold alone by 0.13 dB; the iip3 figures of the fault-free core moved by under 0.4 dB.
+The four circuit faults were caught in that run: the start-up that never releases failed the startup row at four corners (up to 2.58 at slow_hot), the starved follower sink failed the iip3 row on the model at three corners (-21.76 dBm at fast_cold), the second bank's common node tied to vss failed function_tt at 5.25 dB, the start-up capacitor's bottom plate left on vdd (tests/faults/start_cap_on_vdd.patch, schematic and layout alike) failed pd_startup at every corner, the loop never starting after an en edge. The slip in the bank order failed LVS in the core's run of 03f294e.
 
 ## Layout of the repository
 

@@ -70,32 +70,32 @@ The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f
 Each extracted MOS finger is simulated on its own, so the drawing sets the run time. The plain devices are drawn in wide fingers, the decap in ten fingers of 157.5 um and its switch in two, and the tester dwells 35 ns a code.
 
 - One rf run at tt on the extracted core in its package took 1.5 CPU minutes (89 s) on an idle machine (`signoff sim signoff/isalna.toml rf --corner tt --samples 0 -j 1` on commit 0b0b174's layout), against the plan's 3.
-- CI_WHOLE_RUN
+- The whole CI run (`.ci/run` on a clean clone of commit f7ad852, with ../shared beside it and an empty HOME: installs, tests, layout, the model's compilation, the LU.b check and both sign-off runs, each ending SIGNOFF PASS) took 11 min 51 s on 8 cores and 77.1 CPU minutes (user 75.7 and system 1.4, as `times` prints at the end of .ci/run), against the plan's 150 CPU minutes. Its figures are those of the sign-off run of 0b0b174 to the last digit (spec/values.csv compared), since f7ad852 changes only documents, the pending list, a Makefile comment and one layout procedure whose GDS is the same.
 
 The package, the decap, en and the back termination added 24 MOS fingers and the pd bench with its fault, and the stab bench now sweeps every code twice, the second time with the package's wires doubled. The rf bench still runs its transients and AC sweeps under ngspice's KLU solver, which stopped at the vdd wire while the core had no decap and runs with it, and its noise on a copy of the deck with the Sparse solver, because ngspice refuses .noise under KLU.
 
-CPU minutes by bench in the sign-off run of commit 0b0b174, from `make cost` (doc/cpu_table.py), with the core's own configuration from `signoff run signoff/isalna_core.toml` on 03f294e. Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
+CPU minutes by bench in the CI run of f7ad852, from `make cost` (doc/cpu_table.py). Command benches print their own CPU time, and the ngspice decks their run time, which is their CPU time with a core for each run.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| isalna | rf | 13 | 24.1 |
-| isalna | rf_l2 | 13 | 20.1 |
-| isalna | model | 5 | 10.8 |
-| isalna | stab | 5 | 5.6 |
-| isalna | pd | 5 | 4.6 |
-| isalna | twotone | 5 | 4.4 |
-| isalna | fault start_cap_on_vdd (pd) | 5 | 3.7 |
-| isalna | fault sink_mirror_slip (twotone) | 5 | 3.5 |
-| isalna | startup | 5 | 2.2 |
+| isalna | rf | 13 | 21.3 |
+| isalna | rf_l2 | 13 | 18.4 |
+| isalna | model | 5 | 8.9 |
+| isalna | stab | 5 | 5.5 |
+| isalna | twotone | 5 | 4.2 |
+| isalna | pd | 5 | 3.9 |
+| isalna | fault start_cap_on_vdd (pd) | 5 | 3.8 |
+| isalna | fault sink_mirror_slip (twotone) | 5 | 3.4 |
+| isalna | startup | 5 | 2.1 |
 | isalna | fault start_release_open (startup) | 5 | 2.0 |
 | isalna | fault band_common_short (rf) | 1 | 1.5 |
-| isalna | dc | 2 | 0.2 |
+| isalna | dc | 2 | 0.3 |
 | isalna_core | dc | 1 | 0.1 |
-| all | simulation | | 82.7 |
+| all | simulation | | 75.3 |
 
-The rf and rf_l2 benches are over half the cost, each run being the eight trim transients of 35 ns at a 10 ps step and the CW-gain transient, the AC runs and the noise. With eight runs sharing the machine each took 1.5 to 2.1 CPU minutes.
+The rf and rf_l2 benches are over half the cost, each run being the eight trim transients of 35 ns at a 10 ps step and the CW-gain transient, the AC runs and the noise. With eight runs sharing the machine each took 1.4 to 1.7 CPU minutes.
 
-The four circuit faults were caught in that run: the start-up that never releases failed the startup row at four corners (up to 2.58 at slow_hot), the starved follower sink failed the iip3 row on the model at three corners (-21.76 dBm at fast_cold), the second bank's common node tied to vss failed function_tt at 5.25 dB, the start-up capacitor's bottom plate left on vdd (tests/faults/start_cap_on_vdd.patch, schematic and layout alike) failed pd_startup at every corner, the loop never starting after an en edge. The slip in the bank order failed LVS in the core's run of 03f294e.
+The four circuit faults were caught in the sign-off run of 0b0b174 and again in the CI run: the start-up that never releases failed the startup row at four corners (up to 2.58 at slow_hot), the starved follower sink failed the iip3 row on the model at three corners (-21.76 dBm at fast_cold), the second bank's common node tied to vss failed function_tt at 5.25 dB, the start-up capacitor's bottom plate left on vdd (tests/faults/start_cap_on_vdd.patch, schematic and layout alike) failed pd_startup at every corner, the loop never starting after an en edge. The slip in the bank order failed LVS in the core's run of 03f294e and in the CI run.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 isalna is a low-noise amplifier hard macro for the GNSS L1 band at 1.57542 GHz and, with its band pin high, the GPS L2 band at 1.22760 GHz, drawn in sg13_lv MOS devices of IHP SG13G2 for a 1.2 V supply. It takes a 50 ohm antenna feed through an external gate coil and drives 50 ohm from a source follower. A 3-bit capacitor bank trims the output tank, and a detector lets a production tester find the right code with a CW source and a voltmeter. The en pin powers it down. Every figure is taken with the core in its package: a bond pad on every pin, a bond wire to rf_out, and the supply and ground wires, against which 99 pF of decoupling on the die holds the supply. The core is 334.8 um by 200 um.
 
-Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3, inside the package of board/package.spice and with the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner and run in the same package. Unless a row says otherwise, figures come from the sign-off run of commit 0b0b174 (`signoff run signoff/isalna.toml`, whole, on that commit's tree with its layout built). That run met every row, caught all four planted faults and ended SIGNOFF PASS.
+Every figure below names its source. "Extracted" means the transistors of Magic's flat netlist of the drawn core with its wiring capacitance, simulated in ngspice with the kit's RF model on M1, M2 and M3, inside the package of board/package.spice and with the lumped coils of board/coils.spice outside. "Model" means the Verilog-A model of model/isalna.va, fitted at the same corner and run in the same package. Unless a row says otherwise, figures come from the sign-off run of commit 0b0b174 (`signoff run signoff/isalna.toml`, whole, on that commit's tree with its layout built). That run met every row, caught all four planted faults and ended SIGNOFF PASS. The CI run of commit f7ad852 (`.ci/run` on a clean clone, both configurations SIGNOFF PASS) gave the same figures to the last digit.
 
 ## Block diagram
 

@@ -61,7 +61,7 @@ The core is drawn by one Magic Tcl script a cell, as ip/ has one file a block: l
 
 `signoff run signoff/isalna_core.toml` on commit 03f294e, whose layout 0b0b174 keeps, reported zero errors in the kit's DRC deck, an LVS match (140 devices, 13 ports), the LEF view passed and an area of 66,956 um² (334.8 um by 200 um), against the plan's 0.07 mm² with the decap. The extracted core holds 160 MOS fingers (103 NMOS and 57 PMOS, counted in the extracted netlist of build/signoff/isalna_core/netlists), against the plan's 160, 22 of them in the kit's RF form (M1 8, M2 8, M3 6). bank_l2 has 23 of them, the decap 12 and the power-down 12.
 
-The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins, en among them, INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. Every metal is then blocked over at least 99.8% of the core, the rest being Magic's clearance round the pins. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
+The LEF view gives each pin the direction and use of the datasheet's pin table (vdd POWER, vss GROUND, the RF pins and test_out ANALOG, the logic pins, en among them, INPUT SIGNAL). Magic's `lef write -hide` alone obstructs only each layer's bounding box, so the core script paints Magic's obstruction layers over the whole core, leaving each pin open, before the pins are labelled. In the CI run of f7ad852, signoff's lef check found no piece of metal outside a PIN or an OBS shape. The blocked share of each metal was last measured on the core before the decap (at least 99.8%) and not on the present one. tests/test_lef.py reads the LEF in OpenROAD with the kit's technology LEF and fails unless every pin has the direction and use of the pin table.
 
 The kit's deck already holds the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and signoff runs that deck, so the project writes no check of its own for them. The kit's LU.b flags an N+ region only when no part of it lies within 20 um of a tie, so a long region whose far end is further away passes: signoff's DRC passed an N+ strip 60 um long tied at one end (`make lub-kit`). The project therefore measures LU.b itself. layout/check_lub.py reads the GDS and measures the largest distance from any part of N+ outside a well to a substrate tie, and `make check` fails above 20 um. On the core it reads 16.2 um (`make lub` on commit 03f294e). The pending list keeps this as a 'tool:' row.
 

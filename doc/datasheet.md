@@ -98,7 +98,7 @@ Every row is judged at these five corners. The mismatch run draws 8 fixed-seed s
 
 ## Trim and test mode
 
-The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en. It sets each code in turn, waits 35 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 280 ns of settling and reading in all. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
+The tester sets the band, applies -30 dBm at the band's carrier (1.57542 or 1.22760 GHz) to rf_in from 50 ohm through that band's Lg, and raises test_en, then waits for the detector to wake before the first code. It sets each code in turn, waits 35 ns, and takes as the reading the mean of test_out over the last whole carrier periods of that dwell (16 periods, 10.16 ns, at L1; 12 periods, 9.78 ns, at L2). It keeps the code with the highest reading, then drops test_en and holds the code on the trim pins. The eight codes take 280 ns of settling and reading in all once the detector is on. The benches start every code with test mode already on, so that time excludes the detector's wake, and a sequence that raises test_en with the first code reads the first codes low at the slow corners. The routine is `isalna.trim.search`, and the rf and rf_l2 benches run it on the extracted transistors at every corner and in every mismatch sample before they measure the part.
 
 The dwell is five times a 5 ns time constant plus 10 ns. The detector block alone settles with 1.6 to 3.7 ns over the corners (doc/detector-sweep.md, schematic) and with up to 4.8 ns at the crossings (doc/crossings.md, on ideal pins). In the circuit the tone also rings up the input network and the tank, and on the chosen code the reading settles to within 1% of the dwell's reading 14 to 24 ns after the tone's start in either band, with a time constant of 1.6 to 3.4 ns (rf and rf_l2 benches, extracted).
 
@@ -194,7 +194,7 @@ The DC power at tt is 5.71 mW with test mode off, decap leakage included, in eit
 | fast_cold | 2.20 | 2.78 | 0.41 | 5.39 | 96 |
 | fast_hot | 3.15 | 3.34 | 0.58 | 7.06 | 110 |
 
-The budget is 2 mA in the cascode, 2.5 mA in the buffer and 0.5 mA elsewhere, and at tt every branch is within its share. The currents rise with the fast devices and the supply, because the constant-gm reference holds gm and not current.
+The budget is 2 mA in the cascode, 2.5 mA in the buffer and 0.5 mA elsewhere, and at tt the nominal die is within each share, and with mismatch at tt some samples exceed the cascode and follower shares. The currents rise with the fast devices and the supply, because the constant-gm reference holds gm and not current.
 
 ## Area
 
